@@ -1,7 +1,7 @@
 """Fast checks of the block flow's own parts (the flow itself runs in `python -m dovetick.block`)."""
 from pathlib import Path
 
-from dovetick import block
+from dovetick import block, orfs, pinaccess
 
 ROW_CELLS = {"dvt_cbsip_1", "dvt_cbsip_2", "dvt_deff_1", "dvt_epdeff_1", "dvt_spgff_1", "dvt_xor2_1", "dvt_xnor2_1",
              "dvt_xor2pt_1", "dvt_xor3_1", "dvt_ha_1", "dvt_ha_2", "dvt_fa_1", "dvt_fa_2", "dvt_inv_1",
@@ -22,26 +22,28 @@ def test_lib_scan(tmp_path):
     lib = tmp_path / "x.lib"
     lib.write_text("library (x) {\n  cell (a) {\n    area : 1;\n    ff (IQ, IQN) {\n      clocked_on : \"CLK\";\n"
                    "    }\n    dont_use : true;\n  }\n  cell (b) {\n    pin (Y) { direction : output; }\n  }\n}\n")
-    assert block.lib_cells(lib) == {"a": {"dont_use": True, "ff": True}, "b": {"dont_use": False, "ff": False}}
+    cells = orfs.liberty_cells(lib)
+    assert {c: (v["dont_use"], v["ff"]) for c, v in cells.items()} == {"a": (True, True), "b": (False, False)}
+    assert cells["b"]["pins"] == {"Y": "output"}
 
 
 def test_free_area_subtracts_obs():
     pin = [("Metal1", 0.0, 0.0, 1.0, 0.2)]
     obs = [("Metal2", 0.2, -0.1, 0.8, 0.3), ("Metal3", 0.0, 0.0, 1.0, 1.0)]
-    assert sorted(block._free_area(pin, obs)) == [(0.0, 0.0, 0.2, 0.2), (0.8, 0.0, 1.0, 0.2)]
+    assert sorted(pinaccess._free_area(pin, obs)) == [(0.0, 0.0, 0.2, 0.2), (0.8, 0.0, 1.0, 0.2)]
 
 
 def test_place_orientations():
     master = {"w": 2.0, "h": 3.78}
-    assert block.place(["i", "m", "R0", 10, 20, 12, 23.78], master, 0.1, 0.2, 0.3, 0.4) == (10.1, 20.2, 10.3, 20.4)
-    assert block.place(["i", "m", "MX", 10, 20, 12, 23.78], master, 0.1, 0.2, 0.3, 0.4) == (10.1, 23.38, 10.3, 23.58)
-    assert block.place(["i", "m", "MY", 10, 20, 12, 23.78], master, 0.1, 0.2, 0.3, 0.4) == (11.7, 20.2, 11.9, 20.4)
+    assert orfs.place(["i", "m", "R0", 10, 20, 12, 23.78], master, 0.1, 0.2, 0.3, 0.4) == (10.1, 20.2, 10.3, 20.4)
+    assert orfs.place(["i", "m", "MX", 10, 20, 12, 23.78], master, 0.1, 0.2, 0.3, 0.4) == (10.1, 23.38, 10.3, 23.58)
+    assert orfs.place(["i", "m", "MY", 10, 20, 12, 23.78], master, 0.1, 0.2, 0.3, 0.4) == (11.7, 20.2, 11.9, 20.4)
 
 
 def test_drt_report_parse(tmp_path):
     rpt = tmp_path / "r.rpt"
     rpt.write_text("violation type: Short\n\tsrcs: net1 net2\n\tbbox = ( 1.5, 2.5 ) - ( 1.7, 2.9 ) on Layer Metal1\n")
-    assert block.parse_drt_report(rpt) == [{"rule": "Short", "srcs": "net1 net2", "box": (1.5, 2.5, 1.7, 2.9),
+    assert pinaccess.parse_drt_report(rpt) == [{"rule": "Short", "srcs": "net1 net2", "box": (1.5, 2.5, 1.7, 2.9),
                                              "layer": "Metal1"}]
 
 
