@@ -1,12 +1,13 @@
-"""ngspice CPU of the flop characterisation, this dovetick/liberty.py against an older revision.
+"""ngspice CPU of the flop characterisation, this dovetick/characterise.py against an older revision.
 
     python -m dovetick.libbench [--rev ff9e81a] [--cell dvt_cbsip_1] [--corner tt] [--jobs 6]
 
 Runs a subset of one flop at one corner with both: the setup_rising and hold_rising tables for
 D rise (16 points each), the min_pulse_width rise table (4 points) and the 7 CLK->Q runs, and
 prints the ngspice CPU seconds per kind, the wall time and the largest difference of the
-constraint values.  The older module is taken from git (`git show REV:dovetick/liberty.py`)
-into build/libbench/ and imported from there (its decks go to build/sim/libbench_old/).
+constraint values.  The older module is taken from git (`git show REV:dovetick/characterise.py`,
+or dovetick/liberty.py at a revision before the two were split) into build/libbench/ and imported
+from there (its decks go to build/sim/libbench_old/).
 """
 import argparse
 import importlib.util
@@ -17,7 +18,7 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 
-from . import liberty as new
+from . import characterise as new
 from . import spice, tech
 
 ROOT = spice.ROOT
@@ -29,15 +30,18 @@ def old_module(rev):
     if _OLD is None:
         d = ROOT / "build/libbench"
         d.mkdir(parents=True, exist_ok=True)
-        text = subprocess.run(["git", "show", f"{rev}:dovetick/liberty.py"], cwd=ROOT, capture_output=True,
+        # the characterisation code of REV: characterise.py, or liberty.py before the split
+        stem = "characterise" if subprocess.run(["git", "cat-file", "-e", f"{rev}:dovetick/characterise.py"],
+                                                cwd=ROOT, capture_output=True).returncode == 0 else "liberty"
+        text = subprocess.run(["git", "show", f"{rev}:dovetick/{stem}.py"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout
         text = text.replace("from . import spice", "from dovetick import spice").replace(
             "from .netlist import", "from dovetick.netlist import").replace('f"liberty/', 'f"libbench_old/')
         text = text.replace('RAW_DIR = ROOT / "build/lib"', 'RAW_DIR = ROOT / "build/libbench"').replace(
             'build/lib/extract', 'build/libbench/extract')
-        path = d / f"liberty_{rev}.py"
+        path = d / f"{stem}_{rev}.py"
         path.write_text(text)
-        spec = importlib.util.spec_from_file_location(f"liberty_{rev}", path)
+        spec = importlib.util.spec_from_file_location(f"{stem}_{rev}", path)
         _OLD = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(_OLD)
     return _OLD
@@ -56,8 +60,9 @@ def _job(a):
 def jobs_for(which, rev, cell, corner, view, g):
     out = []
     if which == "new":
-        for kind, ce, dd in (("setup", "rise", "rise"), ("hold", "rise", "rise"), ("mpw", "rise", None)):
+        for kind, ce, dd in (("setup", "rise", "rise"), ("hold", "rise", "rise")):
             out.append((kind, (which, rev, "constraint_table_task", (cell, corner, view, kind, ce, dd, g))))
+        out.append(("mpw", (which, rev, "mpw_table_task", (cell, corner, view, "rise", g))))
     else:
         for kind, ce, dd in (("setup", "rise", "rise"), ("hold", "rise", "rise")):
             for di in range(4):

@@ -4,13 +4,13 @@
     python -m dovetick.libcheck --summary tt      (key numbers of one corner's .lib)
 
 (a) regeneration: views/lib/raw/<corner>.json.gz (the measurements, committed) rewritten by the
-    writer of dovetick/liberty.py gives the committed .lib text exactly; and REGEN_CELLS are
+    writer of dovetick/libwrite.py gives the committed .lib text exactly; and REGEN_CELLS are
     characterised again from scratch at REGEN_CORNER (fresh extraction, no cache) and every
     number of their cell groups equals the committed one after the writer's rounding; so does
     REGEN_FLOP's group with its CLK->Q runs and leakage characterised again (its setup/hold/
     min_pulse_width from the committed measurements: a full flop is ~30 CPU min a corner).
 (b) one arc per cell per corner simulated from scratch on a fresh Magic extraction with a bench
-    of this module (not liberty.py's decks): one instance, one grid point (RESIM_POINT), and
+    of this module (not characterise.py's decks): one instance, one grid point (RESIM_POINT), and
     compared with the committed table value: within RESIM_TOL.  Flops: CLK->Q rising_edge
     cell_rise; the pulse cell: CLK->P cell_rise (worse edge); others: the first arc's delay.
 (c) OpenSTA reads the three files with the kit's Liberty of the same corner (one STA corner
@@ -32,7 +32,9 @@ import sys
 import tempfile
 import time
 
+from . import characterise as C
 from . import liberty as L
+from . import libwrite as W
 from . import spice, tech
 from .netlist import load_cell
 
@@ -141,11 +143,11 @@ def regen_text(libtext, corner):
     """The committed .lib text against the writer's output from the committed raw data."""
     raw = load_raw(corner)
     tmp = WORK / f"regen_{corner}.lib"
-    L.write_lib(corner, raw, [n for n in raw["order"]], tmp)
+    W.write_lib(corner, raw, [n for n in raw["order"]], tmp)
     new = tmp.read_text()
     if new == libtext:
         return {"equal": True, "diffs": []}
-    diffs = L.compare(libtext, new)
+    diffs = W.compare(libtext, new)
     return {"equal": False, "diffs": diffs[:10] or ["text differs (numbers equal)"]}
 
 
@@ -153,11 +155,11 @@ def regen_cells(cells, corner, jobs, libtext, flop=None):
     """Characterise `cells` again at `corner` without the cache, and of `flop` the tasks of
     REGEN_FLOP_KINDS (its setup/hold/mpw searches, about 30 CPU minutes a corner, are taken from
     the committed measurements); compare their cell groups with the committed text."""
-    raws, wall, ntasks, _ = L.characterise(cells, [corner], "extracted", jobs, cache=False)
+    raws, wall, ntasks, _ = C.characterise(cells, [corner], "extracted", jobs, cache=False)
     raw = L.rounded(raws[corner])
     names = list(cells)
     if flop:
-        fr, fwall, fn, _ = L.characterise([flop], [corner], "extracted", jobs, cache=False, kinds=REGEN_FLOP_KINDS)
+        fr, fwall, fn, _ = C.characterise([flop], [corner], "extracted", jobs, cache=False, kinds=REGEN_FLOP_KINDS)
         committed = load_raw(corner)["cells"][flop]
         fresh = L.rounded(fr[corner])["cells"][flop]
         raw["cells"][flop] = {k: (fresh[k] if k in REGEN_FLOP_KINDS else committed[k]) for k in committed}
@@ -165,15 +167,15 @@ def regen_cells(cells, corner, jobs, libtext, flop=None):
         wall, ntasks = wall + fwall, ntasks + fn
         names.append(flop)
     tmp = WORK / f"rechar_{corner}.lib"
-    L.write_lib(corner, raw, names, tmp)
+    W.write_lib(corner, raw, names, tmp)
     new = tmp.read_text()
     out = {"corner": corner, "cells": names, "tasks": ntasks, "seconds": round(wall, 1), "numbers": 0, "diffs": []}
     out["diffs"] += [f"{c}: characterised on the {v}, not the extracted layout: run make check first"
                      for c, v in raw["views"].items() if not v.startswith("extracted")]
     for c in names:
         a, b = cell_block(libtext, c), cell_block(new, c)
-        out["numbers"] += len(L._NUM.findall(a))
-        out["diffs"] += [f"{c}: {d}" for d in L.compare(a, b)][:10]
+        out["numbers"] += len(W._NUM.findall(a))
+        out["diffs"] += [f"{c}: {d}" for d in W.compare(a, b)][:10]
     return out
 
 
@@ -213,7 +215,7 @@ def bench_arc(name, cell, corner, path, slew, load):
     _, vdd, _ = spice.CORNERS[corner]
     full = slew / 0.6
     plist = subckt_ports(path, name)
-    kind = L.cell_kind(name, cell)
+    kind = C.cell_kind(name, cell)
     drive, meas = {}, []
     h = vdd / 2
     if kind == "flop":
@@ -234,7 +236,7 @@ def bench_arc(name, cell, corner, path, slew, load):
         sel = (out, "CLK", "combinational", "", "cell_rise")
         desc = f"CLK->{out} pulse start (worse edge)"
     else:
-        o, i, st, sense = L.arcs(cell)[0]
+        o, i, st, sense = C.arcs(cell)[0]
         out = o
         drive[i] = [(0, 0.0)] + ramp(1.0, full, 0.0, vdd)
         for p, v in st.items():
@@ -243,8 +245,8 @@ def bench_arc(name, cell, corner, path, slew, load):
         stop = 1.0 + full + 6.0
         meas.append(f".meas tran d TRIG v({i.lower()}) VAL={h} RISE=1 TARG v({o.lower()}) VAL={h} "
                     f"{'RISE' if rise else 'FALL'}=1")
-        arcs_same = [a for a in L.arcs(cell) if a[0] == o and a[1] == i]
-        when = L.when_text(st) if len(arcs_same) > 1 else ""
+        arcs_same = [a for a in C.arcs(cell) if a[0] == o and a[1] == i]
+        when = C.when_text(st) if len(arcs_same) > 1 else ""
         sel = (o, i, "combinational", when, "cell_rise" if rise else "cell_fall")
         desc = f"{i}->{o} {'rise' if rise else 'fall'}" + (f" when {when}" if when else "")
     nodes = []
@@ -264,20 +266,20 @@ def bench_arc(name, cell, corner, path, slew, load):
 
 def probe_of(name, cell):
     """(pin, related pin, timing_type, when, table) of the arc (b) checks."""
-    kind = L.cell_kind(name, cell)
+    kind = C.cell_kind(name, cell)
     if kind == "flop":
         return ("Q", "CLK", "rising_edge", "", "cell_rise")
     if kind == "pulse":
         return (cell.outputs[0], "CLK", "combinational", "", "cell_rise")
-    o, i, st, sense = L.arcs(cell)[0]
-    same = [a for a in L.arcs(cell) if a[0] == o and a[1] == i]
-    return (o, i, "combinational", L.when_text(st) if len(same) > 1 else "",
+    o, i, st, sense = C.arcs(cell)[0]
+    same = [a for a in C.arcs(cell) if a[0] == o and a[1] == i]
+    return (o, i, "combinational", C.when_text(st) if len(same) > 1 else "",
             "cell_rise" if sense == "positive_unate" else "cell_fall")
 
 
 def point_of(name, cell):
     """Grid indices of the checked point: RESIM_POINT; (1, 1) inside the pulse cell's table."""
-    return (1, 1) if L.cell_kind(name, cell) == "pulse" else RESIM_POINT
+    return (1, 1) if C.cell_kind(name, cell) == "pulse" else RESIM_POINT
 
 
 def resim_one(args):
@@ -309,7 +311,7 @@ def resim_one(args):
 def sta_netlist(cells):
     """Verilog: every flop's Q runs through every combinational cell (in a chain) to the next
     flop's D; the pulse cell and the clock-phase cell hang off CLK."""
-    kinds = {n: L.cell_kind(n, load_cell(str(ROOT / "cells" / n))) for n in cells}
+    kinds = {n: C.cell_kind(n, load_cell(str(ROOT / "cells" / n))) for n in cells}
     flops = [n for n in cells if kinds[n] == "flop"]
     combs = [n for n in cells if kinds[n] == "comb"]
     pulses = [n for n in cells if kinds[n] == "pulse"]
@@ -350,9 +352,9 @@ def run_sta(libs, cells):
     WORK.mkdir(parents=True, exist_ok=True)
     v, flops = sta_netlist(cells)
     (WORK / "libcheck.v").write_text(v)
-    kit = L.KIT_LIB_DIR
-    tcl = ["define_corners " + " ".join(L.KIT_LIB)]
-    for corner, kitlib in L.KIT_LIB.items():
+    kit = C.KIT_LIB_DIR
+    tcl = ["define_corners " + " ".join(C.KIT_LIB)]
+    for corner, kitlib in C.KIT_LIB.items():
         tcl.append(f"read_liberty -corner {corner} {kit / kitlib}")
         tcl.append(f"read_liberty -corner {corner} {libs[corner]}")
     tcl += [f"read_verilog {WORK / 'libcheck.v'}", "link_design libcheck",
@@ -362,7 +364,7 @@ def run_sta(libs, cells):
             "puts \"LIBCHECK_READ_DONE\""]
     # a path launched at each CLK edge into the second flop, at every corner
     if len(flops) > 1:
-        for corner in L.KIT_LIB:
+        for corner in C.KIT_LIB:
             for edge in ("rise", "fall"):
                 tcl.append(f"puts \"LIBCHECK_PATH {corner} {edge}\"")
                 tcl.append(f"report_checks -corner {corner} -{edge}_from [get_pins f0/CLK] -to [get_pins f1/D] "
@@ -417,7 +419,7 @@ def plant_fault(libtext, cell, corner, factor):
             nums = parts[1].split(", ")
             if float(nums[li]) != old:
                 raise RuntimeError(f"{cell}: fault position mismatch ({nums[li]} vs {old})")
-            new = L.num(old * factor)
+            new = W.num(old * factor)
             nums[li] = new
             parts[1] = ", ".join(nums)
             pos = start + pin_at + m.start(1) + rows_at + sum(len(x) + 1 for x in lines[:si])
@@ -433,15 +435,15 @@ def summary(corner="tt", si=1, li=1, ci=0):
     at grid transition si / load li, setup and hold (D rise / D fall, both CLK edges) and
     min_pulse_width at constraint transition index ci; per XOR/XNOR cell the worst delay of
     each input at si / li.  Returns text lines."""
-    path = L.OUT_DIR / f"{L.lib_name(corner)}.lib"
+    path = L.OUT_DIR / f"{W.lib_name(corner)}.lib"
     lib = parse(path.read_text())
-    g = L.kit_grid(corner)
+    g = C.kit_grid(corner)
     out = [f"{path.relative_to(ROOT)}: CLK->Q and XOR delays at input transition {g['slews'][si]:g} ns, load "
            f"{g['loads'][li]:g} pF; setup/hold/min_pulse_width at transitions {g['cslews'][ci]:g} ns (ns)"]
     from .build import cell_names
     for name in cell_names():
         cell = load_cell(str(ROOT / "cells" / name))
-        if L.cell_kind(name, cell) == "flop":
+        if C.cell_kind(name, cell) == "flop":
             v = {}
             for edge in ("rising_edge", "falling_edge"):
                 for t in ("cell_rise", "cell_fall"):
@@ -493,7 +495,7 @@ def main(argv):
     WORK.mkdir(parents=True, exist_ok=True)
     from .build import cell_names
     cells = cell_names()
-    libs = {c: L.OUT_DIR / f"{L.lib_name(c)}.lib" for c in L.KIT_LIB}
+    libs = {c: L.OUT_DIR / f"{W.lib_name(c)}.lib" for c in C.KIT_LIB}
     res = {"libs": {c: str(p.relative_to(ROOT)) for c, p in libs.items()}}
     missing = [str(p) for p in libs.values() if not p.exists()]
     if missing:
@@ -529,9 +531,9 @@ def main(argv):
     fr = resim_one((fcell, corner, str(fpath), nets[fcell]))
     regen_raw = load_raw(corner)
     tmp = WORK / "fault_regen.lib"
-    L.write_lib(corner, regen_raw, regen_raw["order"], tmp)
+    W.write_lib(corner, regen_raw, regen_raw["order"], tmp)
     res["fault"] = {"corner": corner, "cell": fcell, "old": old, "new": new,
-                    "regen_detects": tmp.read_text() != faulty and bool(L.compare(faulty, tmp.read_text())),
+                    "regen_detects": tmp.read_text() != faulty and bool(W.compare(faulty, tmp.read_text())),
                     "resim_detects": not fr["ok"], "resim": fr}
     res["seconds"] = round(time.time() - t0, 1)
     with open(a.json, "w") as f:

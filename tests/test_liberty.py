@@ -65,7 +65,7 @@ def test_sta_times_both_edges(corner, edge):
 def test_sta_path_uses_every_combinational_cell():
     r = results()
     p = r["sta"]["paths"]["tt_rise"]
-    from dovetick.liberty import cell_kind
+    from dovetick.characterise import cell_kind
     from dovetick.netlist import load_cell
     combs = [n for n in cell_names() if cell_kind(n, load_cell(f"cells/{n}")) == "comb"]
     missing = [n for n in combs if n not in p["cells"]]
