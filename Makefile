@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells views datasheets check test reports clean block-test lib
+.PHONY: all cells views datasheets check test reports clean block-test lib flowbench
 all: cells views datasheets
 
 $(VENV)/.installed: requirements.txt
@@ -45,6 +45,7 @@ test: cells
 	-$(PY) -m dovetick.datasheet
 	-$(PY) -m dovetick.libcheck
 	-$(PY) -m dovetick.block --clean
+	-$(PY) -m dovetick.flowbench --synth-only
 	$(PY) -m pytest -q tests
 
 # Liberty: characterise (ngspice, 75 min on 6 cores from scratch, 7.2 CPU hours; cached per task in build/lib/cache)
@@ -58,6 +59,12 @@ lib: cells
 block-test: cells
 	-$(PY) -m dovetick.block --clean
 	$(PY) -m pytest -q tests/test_block.py tests/test_lef.py
+
+# flow benchmark (not a test, not in CI): ORFS's gcd and flowbench/arith, each kit only and kit +
+# Dovetick (views/orfs/dovetick.mk) in one invocation, signed off; writes reports/flowbench.md
+flowbench: cells views
+	$(PY) -m dovetick.flowbench
+	cp build/flowbench.md reports/flowbench.md
 
 # copy the generated reports over the committed ones (after make test)
 reports:

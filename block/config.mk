@@ -1,11 +1,8 @@
-# ORFS design config of dvt_block on ihp-sg13g2 with the Dovetick cells added.
-# Run from a work directory under build/ (dovetick/block.py does it):
+# ORFS design config of dvt_block on ihp-sg13g2 with the Dovetick cells added through the shipped
+# drop-in configuration (views/orfs/dovetick.mk).  Run from a work directory under build/
+# (dovetick/block.py does it):
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<repo>/block/config.mk WORK_HOME=<repo>/build/block/work
-# DVT_ROOT is the repository (this file's folder's parent); DVT_CDL is the kit CDL with ours
-# appended (one file: CDL_FILE takes one), which dovetick/block.py writes before the flow.
 DVT_ROOT := $(realpath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-DVT_CDL  ?= $(DVT_ROOT)/build/block/dvt_all.cdl
-DVT_LIB_DIR ?= $(DVT_ROOT)/views/lib
 
 export DESIGN_NAME     = dvt_block
 export DESIGN_NICKNAME = dvt_block
@@ -14,16 +11,12 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES ?= $(DVT_ROOT)/block/dvt_block.v
 export SDC_FILE      ?= $(DVT_ROOT)/block/dvt_block.sdc
 
-# our cells: LEF (the kit's stdcell LEF defines CoreSite and is read first), GDS and Liberty
-export ADDITIONAL_LEFS     = $(DVT_ROOT)/views/lef/dovetick.lef
-export ADDITIONAL_GDS      = $(sort $(wildcard $(DVT_ROOT)/build/gds/dvt_*.gds))
-export ADDITIONAL_TYP_LIBS = $(wildcard $(DVT_LIB_DIR)/dovetick_tt_*.lib)
-export ADDITIONAL_SLOW_LIBS = $(wildcard $(DVT_LIB_DIR)/dovetick_ss_*.lib)
-export ADDITIONAL_FAST_LIBS = $(wildcard $(DVT_LIB_DIR)/dovetick_ff_*.lib)
-export CDL_FILE = $(DVT_CDL)
+# our LEF, GDS, Liberty and CDL (DOVETICK_LIB_DIR: another Liberty folder, development runs only)
+include $(DVT_ROOT)/views/orfs/dovetick.mk
 
-# RTL logic maps to kit cells only; our cells appear where the Verilog instantiates them.
-# (Our flops are also dont_use in our .lib, so dfflibmap cannot take them for posedge registers.)
+# The block tests the cells its RTL instantiates: RTL logic maps to kit cells only (the drop-in's
+# adder map is off by default).  (Our flops are also dont_use in our .lib, so dfflibmap cannot take
+# them for posedge registers.)
 export DONT_USE_CELLS += dvt_*
 
 # filler cells only: the kit's decap cells break M1.b beside some cells (KIT_NOTES)

@@ -16,7 +16,7 @@ module tb;
     wire [7:0] acc_o;
     wire [1:0] pos_o;
     wire pulse_o;
-    integer f, k, seed;
+    integer f, i, k, seed;   // i: stimulus step, k: sample (one loop variable each)
 
     dvt_block dut (.clk(clk), .rst_n(rst_n), .a(a), .b(b), .c(c), .sum_o(sum_o), .par_o(par_o),
                    .mix_o(mix_o), .acc_o(acc_o), .neg_o(neg_o), .pos_o(pos_o), .pulse_o(pulse_o));
@@ -35,7 +35,7 @@ module tb;
     // stimulus: a quarter period after every edge
     initial begin
         #(T / 4.0);
-        for (k = 0; k < EDGES; k = k + 1) begin
+        for (i = 0; i < EDGES; i = i + 1) begin
             a = $random(seed); b = $random(seed); c = $random(seed);
             #(T / 2.0);
         end

@@ -34,6 +34,28 @@ def build_cell(name, out=BUILD):
     return name, {"width_nm": res.width, "transistors": len(res.devices), "writer": WRITER}
 
 
+LIBRARY_GDS = f"{BUILD}/gds/dovetick.gds"            # every cell in one GDS (views/orfs/dovetick.mk)
+LIBRARY_CDL = f"{BUILD}/cdl/dovetick.cdl"            # every cell's CDL in one file
+LIBRARY_CDL_WITH_KIT = f"{BUILD}/cdl/dovetick_with_kit.cdl"   # the kit's CDL, then ours (ORFS CDL_FILE takes one)
+
+
+def write_library_files(names):
+    """One GDS and one CDL of the whole library (and the kit's CDL with ours) from the built cells."""
+    import klayout.db as db
+    lib = db.Layout()
+    lib.dbu = 0.001
+    for name in names:
+        one = db.Layout()
+        one.read(f"{BUILD}/gds/{name}.gds")
+        lib.create_cell(name).copy_tree(one.cell(name))
+    lib.write(LIBRARY_GDS)
+    ours = "".join(open(f"{BUILD}/cdl/{n}.cdl").read().rstrip() + "\n\n" for n in names)
+    with open(LIBRARY_CDL, "w") as f:
+        f.write(ours)
+    with open(LIBRARY_CDL_WITH_KIT, "w") as f:
+        f.write(open(tech.KIT_CDL).read().rstrip() + "\n\n" + ours)
+
+
 def main(argv):
     names = argv or cell_names()
     failed = 0
@@ -45,7 +67,12 @@ def main(argv):
             else:
                 print(f"{name}: {info['width_nm'] / 1000:.2f} um, {info['transistors']} devices in the layout "
                       f"(netlist by {info['writer']})")
-    return 1 if failed else 0
+    if failed:
+        return 1
+    if not argv:
+        write_library_files(names)
+        print(f"{LIBRARY_GDS}, {LIBRARY_CDL}, {LIBRARY_CDL_WITH_KIT}: {len(names)} cells")
+    return 0
 
 
 if __name__ == "__main__":

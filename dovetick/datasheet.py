@@ -18,10 +18,11 @@ import os
 import re
 import resource
 import sys
+import textwrap
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
-from . import bench, spice
+from . import bench, spice, usage
 
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "datasheets"
@@ -104,6 +105,27 @@ def facts(name, kitw):
             if magic.exists() else None
     f["area_um2"] = round(f["width_um"] * ROW_H, 2)
     return f
+
+
+def dont_use_evidence(res, name):
+    """The measured side of a dont_use reason: our worst delay and largest input C against the kit
+    twin's at tt and ss (for dvt_xor3_1, which has none: against two sg13g2_xor2_1 in series, taken
+    as twice that cell's worst delay in this bench)."""
+    F = res["facts"]
+    tw = F[name]["twin"]
+    ref, times = (tw, 1) if tw else ("sg13g2_xor2_1", 2) if "xor3" in name else (None, 1)
+    if F[name]["kind"] != "comb" or ref not in res["results"]:
+        return ""
+    parts = []
+    for k in ("tt", "ss"):
+        o, q = key_numbers(res["results"][name][k]), key_numbers(res["results"][ref][k])
+        wo = max(v for v in (o["delay_rise_ps"], o["delay_fall_ps"]) if v is not None)
+        wq = times * max(v for v in (q["delay_rise_ps"], q["delay_fall_ps"]) if v is not None)
+        parts.append(f"{k} worst delay {wo:.0f} ps vs {wq:.0f} ps")
+    co, cq = max(key_numbers(res["results"][name]["tt"])["cap_fF"].values()), \
+        max(key_numbers(res["results"][ref]["tt"])["cap_fF"].values())
+    who = ref if times == 1 else f"{times} x {ref}"
+    return f"against {who}: " + ", ".join(parts) + f"; largest input C {co:.2f} vs {cq:.2f} fF (tt)"
 
 
 # ---- summaries used by the tables -------------------------------------------------------------------
@@ -219,6 +241,13 @@ def markdown(res):
             caps = " / ".join(f"{p} {v:.2f}" for p, v in n["cap_fF"].items())
             L.append(f"| {k} | {c} | {f0(n['delay_rise_ps'])} | {f0(n['delay_fall_ps'])} | {caps} | {f1(n['energy_fJ'])} "
                      f"| {g3(n['leak_nW'])} | {F[c]['area_um2']:.2f} | {F[c]['transistors']} |")
+    L += ["", "## Cells synthesis must not pick (`dont_use`)", "",
+          "Marked `dont_use` in the Liberty and listed in `views/orfs/dovetick.mk` (reasons: `dovetick/usage.py`); "
+          "instantiated cells work as any other.", "",
+          "| cell | why | measured here |", "|---|---|---|"]
+    for c in cells:
+        if usage.dont_use(c):
+            L.append(f"| {c} | {usage.dont_use(c)} | {dont_use_evidence(res, c) or '-'} |")
     probs = res.get("problems", [])
     L += ["", "## Checks", "",
           "bench.sanity on every result (delay, level, load, supply, rail, cap, leakage, constraint, capture): "
@@ -348,6 +377,10 @@ def pdf(args):
         f"static states after {bench.LEAK_NS / 1000:g} us.",
         "Made by python -m dovetick.datasheet (dovetick/bench.py); numbers in build/datasheets/results.json.",
     ]
+    if usage.dont_use(name):
+        ev = dont_use_evidence(res, name)
+        notes[:0] = textwrap.wrap(f"Synthesis: dont_use (Liberty, views/orfs/dovetick.mk): {usage.dont_use(name)}"
+                                  + (f"; {ev}" if ev else "") + ".", 170)
     fig.text(0.06, 0.03, "\n".join(notes), fontsize=6.5, va="bottom")
     fig.savefig(out / f"{name}.pdf")
     if name in res.get("preview", []):

@@ -23,9 +23,43 @@ corner re-simulated, OpenSTA, a planted fault); the block (ORFS place and route 
 kit DRC and deep LVS of the merged GDS, OpenSTA at tt/ss/ff, gate-level simulation against the RTL);
 then pytest, which fails on any verdict of the above and holds the compiler's and views' unit tests.
 
+Then, before pytest: ORFS's synthesis of `gcd` (its abc9 path) with the shipped drop-in configuration
+(below) and of `flowbench/arith` with its adder map on, which must finish and map the adders onto our
+cells, and each again with one setting of the configuration removed, which the check must catch.
+`.ci/run` prints the list of open figures, `reports/open.md`, at the end of every run.
+
 Other targets: `make lib` characterises the Liberty afresh into `views/lib` (LIB_CELLS=, LIB_JOBS=),
-`make block-test` runs the block alone, `make reports` copies the generated reports over the
-committed ones (after `make test`).
+`make block-test` runs the block alone, `make flowbench` runs the flow benchmark (below; not a test,
+about 40 min on 8 cores), `make reports` copies the generated reports over the committed ones (after
+`make test`).
+
+## Using the cells in an ORFS design
+
+After `make` in a checkout, add three lines to your design's `config.mk` (platform `ihp-sg13g2`):
+
+```
+export DOVETICK = /path/to/dovetick
+export DOVETICK_ADDERS = 0            # 1: map Yosys's extracted full adders onto dvt_fa_1
+include $(DOVETICK)/views/orfs/dovetick.mk
+```
+
+`views/orfs/dovetick.mk` adds our LEF, GDS (`build/gds/dovetick.gds`), Liberty at tt/ss/ff and the
+kit's CDL with ours (`build/cdl/dovetick_with_kit.cdl`, as `CDL_FILE`). It keeps synthesis off the cells
+that are not for logic mapping (`DONT_USE_CELLS`): the double-edge flops, which Yosys cannot infer, the
+clock-phase and pulse cells (instantiate all of these in your RTL), and every single-output logic cell
+of ours, because each measured no better than the kit cell a synthesis tool uses instead (the Liberty
+marks the same cells `dont_use`; reasons in `dovetick/usage.py`, numbers in `docs/datasheets.md`). It
+lets ORFS's abc9 path (`SWAP_ARITH_OPERATORS`, `SYNTH_WRAPPED_OPERATORS`) pass our pulse cell
+(`UNSET_ABC9_BOX_CELLS`: its output is a pulse, not a Boolean function). With `DOVETICK_ADDERS = 1`
+it sets `ADDER_MAP_FILE` (`views/orfs/dovetick_adders.v`): full adders become `dvt_fa_1` (less area,
+a slower carry: see `reports/flowbench.md` before turning it on). Every cell has a `cell_footprint`;
+swaps with kit cells use the kit's `libs.ref` names (xor2, xnor2, inv), which ORFS's own older copy of
+the kit Liberty does not share, so in ORFS our cells swap only among themselves.
+
+What the library does to a real block is measured by `make flowbench` (`reports/flowbench.md`): ORFS's
+`gcd` (used where it lies in `$FLOW_HOME`) and our adder/XOR/parity design `flowbench/arith`, each run
+kit-only, kit + Dovetick as shipped, and with the adder map on, same seed and period, each signed off
+(kit DRC, deep LVS, STA at tt/ss/ff, gate-level simulation against the RTL).
 
 ## Library
 
@@ -47,6 +81,9 @@ committed ones (after `make test`).
 | `views/lib/dovetick_{tt_1p20V_27C,ss_1p08V_125C,ff_1p32V_m40C}.lib` | Liberty from our ngspice runs on the extracted cells; every flop `dont_use` | `make lib` (`make` writes `build/liberty` from the measurements) |
 | `views/lib/raw/<corner>.json.gz` | the measurements the .lib files are written from | `make lib` |
 | `reports/cells.md`, `reports/cbsip.md`, `reports/block.md`, `docs/datasheets.md` | cell table, CBS_ip suite, the block, datasheet key numbers | `make test` into `build/`, then `make reports` |
+| `views/orfs/dovetick.mk`, `views/orfs/dovetick_adders.v` | the drop-in ORFS configuration and its adder map | hand-written (tests/test_orfs.py holds its dont_use list equal to the Liberty's) |
+| `reports/flowbench.md` | the flow benchmark | `make flowbench` |
+| `reports/open.md` | every figure not yet met: what, measured value, goal, issue (`.ci/run` prints it) | by hand, from the reports |
 
 `make test` proves the LEF byte-equal to a regeneration, the Liberty text equal to what the writer makes
 of the measurements (and two cells' numbers equal to a fresh characterisation), and `reports/cells.md`
@@ -76,8 +113,11 @@ Each cell has a folder `cells/<cell>/` with
 | `dovetick/drive.py` | drive 2 against drive 1 at a fixed load |
 | `dovetick/bench.py`, `datasheet.py` | shared benches for our cells and the kit's; one-page PDF datasheets |
 | `dovetick/lef.py` | LEF from the compiled GDS |
-| `dovetick/liberty.py`, `libcheck.py`, `libbench.py` | Liberty characterisation and writer; its checks (regeneration, re-simulation, OpenSTA, planted fault); CPU against an older revision |
-| `dovetick/block.py` | the block: ORFS flow, sign-off DRC/LVS, STA, gate-level simulation, report |
+| `dovetick/liberty.py`, `characterise.py`, `libwrite.py`, `libcheck.py`, `libbench.py` | Liberty: command line and measurement files; characterisation (ngspice); writer; its checks (regeneration, re-simulation, OpenSTA, planted fault); CPU against an older revision |
+| `dovetick/orfs.py`, `signoff.py` | running an ORFS flow and reading its results; sign-off of a routed block (kit DRC, deep LVS, OpenSTA, gate-level simulation) |
+| `dovetick/block.py`, `blockreport.py`, `pinaccess.py` | the block: views, flow, sign-off, both clock edges in STA; its report; pin access at our cells (audit, router findings) |
+| `dovetick/flowbench.py` | the flow benchmark (kit only against kit + Dovetick) and the CI synthesis check of the drop-in config |
+| `dovetick/usage.py` | each cell's `cell_footprint` and whether synthesis may pick it (`dont_use`, with the reason) |
 | `dovetick/build.py`, `check.py`, `compile.py` | build and check every cell in parallel; compile sticks files alone |
 | `dovetick/render.py` | PNG of a cell |
 

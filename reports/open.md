@@ -1,0 +1,21 @@
+# Open figures
+
+Every figure not yet met, one row each: what, the measured value, the goal, the issue that asks for it,
+and the committed report or view the value comes from.  `.ci/run` prints this file at the end of every
+run; no release is cut while it holds a row.  A row goes when the figure is met (or the goal changes by
+decision in its issue).
+
+| figure | measured | goal | issue | source |
+|---|---|---|---|---|
+| dvt_cbsip_1 clock pin C(CLK), tt | 6.13 fF | <= 3.74 fF (sg13g2_dfrbp_1, same bench) | 13 | docs/datasheets.md |
+| dvt_cbsip_1 hold, tt / ss | 216 / 328 ps | <= 100 / 150 ps | 13 | docs/datasheets.md |
+| dvt_spgff_1 CLK max_transition (the CLK slews it works at), tt / ss / ff | 0.3294 / 0.51636 / 0.0186 ns | the kit grid, 2.5074 ns | 10 | views/lib/dovetick_ff_1p32V_m40C.lib |
+| dvt_dpg_1 CLK max_transition (full pulse), tt / ss / ff | 0.174 / 0.6408 / 0.0966 ns | the kit grid, 2.5074 ns | 10 | views/lib/dovetick_tt_1p20V_27C.lib |
+| dvt_xor2_1 worst arc, tt / ss | 161 / 247 ps | <= sg13g2_xor2_1: 137 / 205 ps | 12 | docs/datasheets.md |
+| dvt_xor3_1 worst arc against two sg13g2_xor2_1 in series, tt / ss | 340 / 528 ps | <= 274 / 410 ps (2 x 137 / 205 ps) | 12 | docs/datasheets.md |
+| gcd and arith, kit + Dovetick as shipped: cell area and tt power against kit only (aim) | gcd 1.000x / 1.000x, arith 1.000x / 1.000x | 0.90x / 0.90x | 9 | reports/flowbench.md |
+| gcd, kit + Dovetick with the adder map on: cell area against kit only | 1.044x | <= 1.00x | 9 | reports/flowbench.md |
+| gcd, kit + Dovetick with the adder map on: tt power against kit only | 1.034x | <= 1.00x | 9 | reports/flowbench.md |
+| gcd, kit + Dovetick with the adder map on: ss worst setup slack against kit only | -156 ps | >= -20 ps | 9 | reports/flowbench.md |
+| arith, kit + Dovetick with the adder map on: tt power against kit only | 1.003x | <= 1.00x | 9 | reports/flowbench.md |
+| arith, kit + Dovetick with the adder map on: ss worst setup slack against kit only | -528 ps | >= -20 ps (issue 12: meets timing at ss) | 12 | reports/flowbench.md |
