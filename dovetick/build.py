@@ -15,6 +15,11 @@ def cell_names():
     return sorted(os.path.basename(d) for d in glob.glob("cells/*") if os.path.isfile(f"{d}/netlist.py"))
 
 
+def built_cells():
+    """The cells (cells/<name>/netlist.py) whose GDS is in build/gds."""
+    return [c for c in cell_names() if os.path.isfile(f"{BUILD}/gds/{c}.gds")]
+
+
 def build_cell(name, out=BUILD):
     """Compile one cell; returns (name, info dict) or (name, error text)."""
     from .compile import compile_file
@@ -34,9 +39,10 @@ def build_cell(name, out=BUILD):
     return name, {"width_nm": res.width, "transistors": len(res.devices), "writer": WRITER}
 
 
-LIBRARY_GDS = f"{BUILD}/gds/dovetick.gds"            # every cell in one GDS (views/orfs/dovetick.mk)
-LIBRARY_CDL = f"{BUILD}/cdl/dovetick.cdl"            # every cell's CDL in one file
-LIBRARY_CDL_WITH_KIT = f"{BUILD}/cdl/dovetick_with_kit.cdl"   # the kit's CDL, then ours (ORFS CDL_FILE takes one)
+# the whole library in one file each (views/orfs/dovetick.mk), beside the per-cell folders
+LIBRARY_GDS = f"{BUILD}/library/dovetick.gds"
+LIBRARY_CDL = f"{BUILD}/library/dovetick.cdl"
+LIBRARY_CDL_WITH_KIT = f"{BUILD}/library/dovetick_with_kit.cdl"   # the kit's CDL, then ours (ORFS CDL_FILE takes one)
 
 
 def write_library_files(names):
@@ -48,6 +54,7 @@ def write_library_files(names):
         one = db.Layout()
         one.read(f"{BUILD}/gds/{name}.gds")
         lib.create_cell(name).copy_tree(one.cell(name))
+    os.makedirs(os.path.dirname(LIBRARY_GDS), exist_ok=True)
     lib.write(LIBRARY_GDS)
     ours = "".join(open(f"{BUILD}/cdl/{n}.cdl").read().rstrip() + "\n\n" for n in names)
     with open(LIBRARY_CDL, "w") as f:

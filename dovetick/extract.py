@@ -31,6 +31,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 
 from . import tech
+from .build import built_cells
 from .tech import KIT, tool_env
 
 BUILD = "build"
@@ -260,15 +261,11 @@ def _job(cell):
         return {"cell": cell, "error": str(e)}
 
 
-def cells_with_gds():
-    return sorted(f[:-4] for f in os.listdir(f"{BUILD}/gds") if f.endswith(".gds"))
-
-
 def main(argv):
     t0 = time.time()
     delays = "--delay" in argv        # also compare FO4 delays, schematic against extracted
     argv = [a for a in argv if a != "--delay"]
-    names = argv or cells_with_gds()
+    names = argv or built_cells()
     bad = 0
     with ProcessPoolExecutor(max_workers=min(len(names), tech.cores())) as pool:
         for r in pool.map(_job, names):

@@ -320,7 +320,7 @@ def main(argv=None):
         print(f"flowbench: unknown design(s) {unknown}; have {sorted(DESIGNS)}", file=sys.stderr)
         return 2
     designs = [DESIGNS[d] for d in ns.designs.split(",")]
-    missing = [p for p in (orfs.DROP_IN, BUILD / "gds/dovetick.gds") if not p.exists()]
+    missing = [p for p in (orfs.DROP_IN, BUILD / "library/dovetick.gds") if not p.exists()]
     if missing:
         print(f"flowbench: {', '.join(map(str, missing))} missing: run `make` first", file=sys.stderr)
         return 2

@@ -36,6 +36,7 @@ import sys
 import klayout.db as db
 
 from . import tech
+from .build import built_cells
 from .netlist import load_cell
 
 BUILD = "build"
@@ -288,11 +289,6 @@ def lef_text(macros):
     return "\n".join(HEADER + [""] + [l for m in macros for l in m + [""]] + ["END LIBRARY", ""])
 
 
-def cell_names():
-    return sorted(f[:-4] for f in os.listdir(f"{BUILD}/gds") if f.endswith(".gds")
-                  and os.path.isfile(f"cells/{f[:-4]}/netlist.py"))
-
-
 def write(names, out=OUT, library=True):
     """Write each cell's LEF and (library=True) views/lef/dovetick.lef with every cell that
     succeeded.  Returns ({name: macro lines}, {name: error text})."""
@@ -374,7 +370,7 @@ def compare(names, committed=OUT, out=None):
 
 def main(argv):
     if "--compare" in argv:
-        diffs = compare(cell_names())
+        diffs = compare(built_cells())
         print("\n".join(diffs) or f"views/lef: every file equals its regeneration")
         return 1 if diffs else 0
     check = "--check" in argv
@@ -387,7 +383,7 @@ def main(argv):
         out = argv[k + 1]
         argv = argv[:k] + argv[k + 2:]
     given = [a for a in argv if not a.startswith("--")]
-    names = given or cell_names()
+    names = given or built_cells()
     os.makedirs(out, exist_ok=True)
     macros, errors = write(names, out=out, library=not given)
     rc = 1 if errors else 0

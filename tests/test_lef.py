@@ -9,7 +9,7 @@ COMMITTED = "views/lef"
 
 
 def test_lef_regenerates_byte_equal():
-    diffs = lef.compare(lef.cell_names())
+    diffs = lef.compare(lef.built_cells())
     assert not diffs, "\n".join(diffs)
 
 
@@ -25,12 +25,12 @@ def test_planted_pin_move_is_caught(tmp_path):
     v[1] = f"{float(v[1]) + 0.005:.3f}".rstrip("0")
     lines[k] = "        " + " ".join(v) + "\n"
     path.write_text("".join(lines))
-    diffs = lef.compare(lef.cell_names(), committed=str(planted))
+    diffs = lef.compare(lef.built_cells(), committed=str(planted))
     assert len(diffs) == 1 and "dvt_inv_1.lef line" in diffs[0], diffs
 
 
 def test_every_cell_has_a_macro():
-    names = lef.cell_names()
+    names = lef.built_cells()
     text = open(f"{COMMITTED}/dovetick.lef").read()
     for n in names:
         assert f"MACRO {n}\n" in text
@@ -46,7 +46,7 @@ def test_macro_header_and_power_pins():
 
 
 def test_openroad_reads_library_without_warnings():
-    ok, log = lef.check_openroad(lef.cell_names())
+    ok, log = lef.check_openroad(lef.built_cells())
     assert ok, log
 
 

@@ -1,6 +1,6 @@
 # Dovetick cells in an ORFS design on the ihp-sg13g2 platform.  In your design's config.mk:
 #
-#   export DOVETICK = /path/to/dovetick          # a checkout after `make` (it builds build/gds, build/cdl)
+#   export DOVETICK = /path/to/dovetick          # a checkout after `make` (it builds build/library)
 #   include $(DOVETICK)/views/orfs/dovetick.mk
 #
 # It adds our LEF, GDS and Liberty (tt/ss/ff) to the kit's and keeps synthesis off the cells that are
@@ -9,12 +9,12 @@ DOVETICK_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 DOVETICK_LIB_DIR ?= $(DOVETICK_ROOT)/views/lib
 
 export ADDITIONAL_LEFS      += $(DOVETICK_ROOT)/views/lef/dovetick.lef
-export ADDITIONAL_GDS       += $(DOVETICK_ROOT)/build/gds/dovetick.gds
+export ADDITIONAL_GDS       += $(DOVETICK_ROOT)/build/library/dovetick.gds
 export ADDITIONAL_TYP_LIBS  += $(DOVETICK_LIB_DIR)/dovetick_tt_1p20V_27C.lib
 export ADDITIONAL_SLOW_LIBS += $(DOVETICK_LIB_DIR)/dovetick_ss_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS += $(DOVETICK_LIB_DIR)/dovetick_ff_1p32V_m40C.lib
 # LVS takes one CDL: the kit's with ours appended
-export CDL_FILE = $(DOVETICK_ROOT)/build/cdl/dovetick_with_kit.cdl
+export CDL_FILE = $(DOVETICK_ROOT)/build/library/dovetick_with_kit.cdl
 
 # Cells synthesis and sizing must not pick; the Liberty marks the same cells dont_use (reasons in
 # dovetick/usage.py and in docs/datasheets.md): the double-edge flops, which Yosys cannot infer

@@ -43,8 +43,8 @@ export DOVETICK_ADDERS = 0            # 1: map Yosys's extracted full adders ont
 include $(DOVETICK)/views/orfs/dovetick.mk
 ```
 
-`views/orfs/dovetick.mk` adds our LEF, GDS (`build/gds/dovetick.gds`), Liberty at tt/ss/ff and the
-kit's CDL with ours (`build/cdl/dovetick_with_kit.cdl`, as `CDL_FILE`). It keeps synthesis off the cells
+`views/orfs/dovetick.mk` adds our LEF, GDS (`build/library/dovetick.gds`), Liberty at tt/ss/ff and the
+kit's CDL with ours (`build/library/dovetick_with_kit.cdl`, as `CDL_FILE`). It keeps synthesis off the cells
 that are not for logic mapping (`DONT_USE_CELLS`): the double-edge flops, which Yosys cannot infer, the
 clock-phase and pulse cells (instantiate all of these in your RTL), and every single-output logic cell
 of ours, because each measured no better than the kit cell a synthesis tool uses instead (the Liberty
@@ -126,7 +126,9 @@ Each cell has a folder `cells/<cell>/` with
 `build/gds/<cell>.gds`, `build/cdl/<cell>.cdl`, `build/spice/<cell>.spice`, `build/png/<cell>.png`,
 `build/check/<cell>.json` (DRC counts and LVS verdict), `build/check/<cell>/` (deck run directories),
 `build/extract/`, `build/sim/`, `build/lef/`, `build/liberty/`, `build/datasheets/<cell>.pdf`,
-`build/block/` (flow work directory, DRC/LVS/STA runs), `build/block.png` (the routed block).
+`build/block/` (flow work directory, DRC/LVS/STA runs), `build/block.png` (the routed block),
+`build/library/` (the whole library as one GDS and one CDL, and the kit's CDL with ours, for
+`views/orfs/dovetick.mk`), `build/flowbench/` (the flow benchmark's and the CI synthesis runs).
 
 ## Packages the project installs
 

@@ -131,6 +131,25 @@ dvt_xor3_1 has no kit twin (the kit has no 3-input XOR); it is listed for refere
 | ff | sg13g2_xnor2_1 | 83 | 86 | A 6.11 / B 5.39 | 21.1 | 0.479 | 14.52 | 10 |
 | ff | sg13g2_xor2_1 | 96 | 82 | A 6.18 / B 5.52 | 21.2 | 0.471 | 14.52 | 10 |
 
+## Cells synthesis must not pick (`dont_use`)
+
+Marked `dont_use` in the Liberty and listed in `views/orfs/dovetick.mk` (reasons: `dovetick/usage.py`); instantiated cells work as any other.
+
+| cell | why | measured here |
+|---|---|---|
+| dvt_cbsip_1 | a double-edge flop: Yosys cannot infer one and dfflibmap would take it for posedge registers; instantiate it | - |
+| dvt_cbsip_2 | a double-edge flop: Yosys cannot infer one and dfflibmap would take it for posedge registers; instantiate it | - |
+| dvt_clkph_1 | a clock-phase cell for clock trees; instantiate it | - |
+| dvt_deff_1 | a double-edge flop: Yosys cannot infer one and dfflibmap would take it for posedge registers; instantiate it | - |
+| dvt_dpg_1 | a pulse generator: P is a pulse after each CLK edge, not a Boolean function; instantiate it | - |
+| dvt_epdeff_1 | a double-edge flop: Yosys cannot infer one and dfflibmap would take it for posedge registers; instantiate it | - |
+| dvt_inv_1 | no better than sg13g2_inv_1, which synthesis uses instead: same area, slower, more input C | against sg13g2_inv_1: tt worst delay 54 ps vs 52 ps, ss worst delay 75 ps vs 72 ps; largest input C 4.21 vs 3.75 fF (tt) |
+| dvt_spgff_1 | a double-edge flop: Yosys cannot infer one and dfflibmap would take it for posedge registers; instantiate it (a reference design, not for use) | - |
+| dvt_xnor2_1 | no better than sg13g2_xnor2_1, which synthesis uses instead: same area, slower worst arc, more input C | against sg13g2_xnor2_1: tt worst delay 141 ps vs 121 ps, ss worst delay 219 ps vs 180 ps; largest input C 8.05 vs 5.71 fF (tt) |
+| dvt_xor2_1 | no better than sg13g2_xor2_1, which synthesis uses instead: same area, slower worst arc, more input C | against sg13g2_xor2_1: tt worst delay 161 ps vs 137 ps, ss worst delay 247 ps vs 205 ps; largest input C 7.73 vs 5.77 fF (tt) |
+| dvt_xor2pt_1 | its pass-transistor output falls slowly; ABC takes it for its small area and timing repair then has to buffer or replace it | against sg13g2_xor2_1: tt worst delay 482 ps vs 137 ps, ss worst delay 914 ps vs 205 ps; largest input C 7.48 vs 5.77 fF (tt) |
+| dvt_xor3_1 | slower than two sg13g2_xor2_1 in series, with more input C; ABC (mapping at tt) puts it on paths that fail at ss | against 2 x sg13g2_xor2_1: tt worst delay 340 ps vs 274 ps, ss worst delay 528 ps vs 409 ps; largest input C 9.59 vs 5.77 fF (tt) |
+
 ## Checks
 
 bench.sanity on every result (delay, level, load, supply, rail, cap, leakage, constraint, capture): all pass.

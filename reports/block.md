@@ -1,6 +1,6 @@
 # dvt_block: a real block with Dovetick cells
 
-Written by `python -m dovetick.block` (2026-12-16 12:57 UTC). RTL `block/dvt_block.v`, constraints `block/dvt_block.sdc`, ORFS config `block/config.mk` (platform ihp-sg13g2); work directory `build/block/work`; our Liberty from `views/lib`.
+Written by `python -m dovetick.block` (2026-12-16 18:09 UTC). RTL `block/dvt_block.v`, constraints `block/dvt_block.sdc`, ORFS config `block/config.mk` (platform ihp-sg13g2); work directory `build/block/work`; our Liberty from `views/lib`.
 
 ## Verdict
 
@@ -8,7 +8,7 @@ Written by `python -m dovetick.block` (2026-12-16 12:57 UTC). RTL `block/dvt_blo
 |---|---|
 | views | ok: dvt_cbsip_1 x7, dvt_cbsip_2 x1, dvt_clkph_1 x1, dvt_deff_1 x7, dvt_dpg_1 x1, dvt_epdeff_1 x5, dvt_fa_1 x2, dvt_fa_2 x2, dvt_ha_1 x1, dvt_ha_2 x1, dvt_inv_1 x1, dvt_spgff_1 x5, dvt_xnor2_1 x1, dvt_xor2_1 x1, dvt_xor2pt_1 x2, dvt_xor3_1 x4 |
 | dfflibmap takes no dvt_ flop | ok |
-| flow | ok (263 s wall, 2 cores) |
+| flow | ok (79 s wall, 8 cores) |
 | synthesis keeps exactly the RTL's dvt_ cells | ok |
 | kit flops from RTL | sg13g2_dfrbpq_1 x8, sg13g2_dfrbp_1 x6 |
 | routed netlist keeps exactly the RTL's dvt_ cells | ok |
@@ -18,7 +18,7 @@ Written by `python -m dovetick.block` (2026-12-16 12:57 UTC). RTL `block/dvt_blo
 | STA tt worst setup / hold | 2.832 / 0.044 ns |
 | STA ss worst setup / hold | 1.686 / 0.061 ns |
 | STA ff worst setup / hold | 3.228 / 0.042 ns |
-| gate-level sim vs RTL | agree (196 samples, 0 mismatches, 0 unknown) |
+| gate-level sim vs RTL | agree (392 samples, 0 mismatches, 0 unknown) |
 
 ## dfflibmap
 
@@ -26,9 +26,9 @@ Written by `python -m dovetick.block` (2026-12-16 12:57 UTC). RTL `block/dvt_blo
 
 ## Flow
 
-- exit code 0, wall time 263 s on 2 cores
-- steps (s): 1_1_yosys_canonicalize 0, 1_2_yosys 1, 1_synth 1, 2_1_floorplan 1, 2_2_floorplan_macro 1, 2_3_floorplan_tapcell 1, 2_4_floorplan_pdn 1, 3_1_place_gp_skip_io 1, 3_2_place_iop 1, 3_3_place_gp 2, 3_4_place_resized 1, 3_5_place_dp 1, 4_1_cts 9, 5_1_grt 101, 5_2_route 102, 5_3_fillcell 1, 6_1_fill 1, 6_1_merge 4, 6_report 3
-- flow and sign-off together: 389 s wall (`python -m dovetick.block`)
+- exit code 0, wall time 79 s on 8 cores
+- steps (s): 1_1_yosys_canonicalize 0, 1_2_yosys 1, 1_synth 0, 2_1_floorplan 1, 2_2_floorplan_macro 0, 2_3_floorplan_tapcell 0, 2_4_floorplan_pdn 0, 3_1_place_gp_skip_io 0, 3_2_place_iop 0, 3_3_place_gp 1, 3_4_place_resized 1, 3_5_place_dp 1, 4_1_cts 5, 5_1_grt 19, 5_2_route 24, 5_3_fillcell 0, 6_1_fill 0, 6_1_merge 2, 6_report 2
+- flow and sign-off together: 139 s wall (`python -m dovetick.block`)
 
 ## Cells
 
@@ -106,15 +106,15 @@ Worst slack in ns: setup/hold over all paths (ports included); then register to 
 
 ## DRC (kit deck, --no_density)
 
-- 0 violations (113 s)
+- 0 violations (52 s)
 
 ## LVS (kit deck, deep)
 
-- MATCH (11 s): `LVS dvt_block: MATCH (10.7 s, exit 0, run_dir /work/ft2/build/block/lvs)`
+- MATCH (6 s): `LVS dvt_block: MATCH (6.1 s, exit 0, run_dir /tmp/ci8/build/block/lvs)`
 
 ## Gate-level simulation (Icarus)
 
-- routed netlist vs RTL, 196 samples of every output (before each clock edge): 0 mismatches, 0 unknown samples
+- routed netlist vs RTL, 392 samples of every output (before each clock edge): 0 mismatches, 0 unknown samples
 
 ## Router findings at cell pins
 

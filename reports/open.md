@@ -12,7 +12,7 @@ decision in its issue).
 | dvt_spgff_1 CLK max_transition (the CLK slews it works at), tt / ss / ff | 0.3294 / 0.51636 / 0.0186 ns | the kit grid, 2.5074 ns | 10 | views/lib/dovetick_ff_1p32V_m40C.lib |
 | dvt_dpg_1 CLK max_transition (full pulse), tt / ss / ff | 0.174 / 0.6408 / 0.0966 ns | the kit grid, 2.5074 ns | 10 | views/lib/dovetick_tt_1p20V_27C.lib |
 | dvt_xor2_1 worst arc, tt / ss | 161 / 247 ps | <= sg13g2_xor2_1: 137 / 205 ps | 12 | docs/datasheets.md |
-| dvt_xor3_1 worst arc against two sg13g2_xor2_1 in series, tt / ss | 340 / 528 ps | <= 274 / 410 ps (2 x 137 / 205 ps) | 12 | docs/datasheets.md |
+| dvt_xor3_1 worst arc against two sg13g2_xor2_1 in series, tt / ss | 340 / 528 ps | <= 274 / 409 ps (2 x sg13g2_xor2_1 in the same bench) | 12 | docs/datasheets.md |
 | gcd and arith, kit + Dovetick as shipped: cell area and tt power against kit only (aim) | gcd 1.000x / 1.000x, arith 1.000x / 1.000x | 0.90x / 0.90x | 9 | reports/flowbench.md |
 | gcd, kit + Dovetick with the adder map on: cell area against kit only | 1.044x | <= 1.00x | 9 | reports/flowbench.md |
 | gcd, kit + Dovetick with the adder map on: tt power against kit only | 1.034x | <= 1.00x | 9 | reports/flowbench.md |
