@@ -1,6 +1,6 @@
 # dvt_block: a real block with Dovetick cells
 
-Written by `python -m dovetick.block` (2026-12-16 18:09 UTC). RTL `block/dvt_block.v`, constraints `block/dvt_block.sdc`, ORFS config `block/config.mk` (platform ihp-sg13g2); work directory `build/block/work`; our Liberty from `views/lib`.
+Written by `python -m dovetick.block` (2026-12-16 18:31 UTC). RTL `block/dvt_block.v`, constraints `block/dvt_block.sdc`, ORFS config `block/config.mk` (platform ihp-sg13g2); work directory `build/block/work`; our Liberty from `views/lib`.
 
 ## Verdict
 
@@ -8,7 +8,7 @@ Written by `python -m dovetick.block` (2026-12-16 18:09 UTC). RTL `block/dvt_blo
 |---|---|
 | views | ok: dvt_cbsip_1 x7, dvt_cbsip_2 x1, dvt_clkph_1 x1, dvt_deff_1 x7, dvt_dpg_1 x1, dvt_epdeff_1 x5, dvt_fa_1 x2, dvt_fa_2 x2, dvt_ha_1 x1, dvt_ha_2 x1, dvt_inv_1 x1, dvt_spgff_1 x5, dvt_xnor2_1 x1, dvt_xor2_1 x1, dvt_xor2pt_1 x2, dvt_xor3_1 x4 |
 | dfflibmap takes no dvt_ flop | ok |
-| flow | ok (79 s wall, 8 cores) |
+| flow | ok (170 s wall, 2 cores) |
 | synthesis keeps exactly the RTL's dvt_ cells | ok |
 | kit flops from RTL | sg13g2_dfrbpq_1 x8, sg13g2_dfrbp_1 x6 |
 | routed netlist keeps exactly the RTL's dvt_ cells | ok |
@@ -26,9 +26,9 @@ Written by `python -m dovetick.block` (2026-12-16 18:09 UTC). RTL `block/dvt_blo
 
 ## Flow
 
-- exit code 0, wall time 79 s on 8 cores
-- steps (s): 1_1_yosys_canonicalize 0, 1_2_yosys 1, 1_synth 0, 2_1_floorplan 1, 2_2_floorplan_macro 0, 2_3_floorplan_tapcell 0, 2_4_floorplan_pdn 0, 3_1_place_gp_skip_io 0, 3_2_place_iop 0, 3_3_place_gp 1, 3_4_place_resized 1, 3_5_place_dp 1, 4_1_cts 5, 5_1_grt 19, 5_2_route 24, 5_3_fillcell 0, 6_1_fill 0, 6_1_merge 2, 6_report 2
-- flow and sign-off together: 139 s wall (`python -m dovetick.block`)
+- exit code 0, wall time 170 s on 2 cores
+- steps (s): 1_1_yosys_canonicalize 0, 1_2_yosys 1, 1_synth 0, 2_1_floorplan 1, 2_2_floorplan_macro 0, 2_3_floorplan_tapcell 0, 2_4_floorplan_pdn 0, 3_1_place_gp_skip_io 0, 3_2_place_iop 0, 3_3_place_gp 1, 3_4_place_resized 1, 3_5_place_dp 1, 4_1_cts 5, 5_1_grt 58, 5_2_route 75, 5_3_fillcell 1, 6_1_fill 0, 6_1_merge 2, 6_report 2
+- flow and sign-off together: 249 s wall (`python -m dovetick.block`)
 
 ## Cells
 
@@ -106,11 +106,11 @@ Worst slack in ns: setup/hold over all paths (ports included); then register to 
 
 ## DRC (kit deck, --no_density)
 
-- 0 violations (52 s)
+- 0 violations (71 s)
 
 ## LVS (kit deck, deep)
 
-- MATCH (6 s): `LVS dvt_block: MATCH (6.1 s, exit 0, run_dir /tmp/ci8/build/block/lvs)`
+- MATCH (6 s): `LVS dvt_block: MATCH (6.0 s, exit 0, run_dir /tmp/ci2/build/block/lvs)`
 
 ## Gate-level simulation (Icarus)
 

@@ -75,4 +75,4 @@ Failures: none
 | cut_split_path | LVS and function | yes |
 | p1_min | VOL (NM_L of X) | yes |
 
-Suite wall time: 68.2 s.
+Suite wall time: 93.4 s.
