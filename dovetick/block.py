@@ -351,7 +351,7 @@ def main(argv=None):
         res["passed"]["lvs"] = False
         ok = False
     res["sta"] = signoff.sta(paths.final_v, paths.final_sdc, paths.final_spef, DESIGN, OUT / "sta", LIB_DIR,
-                              extra_tcl=STA_EDGES_TCL, power_corners=())
+                              extra_tcl=STA_EDGES_TCL)
     for c, r in res["sta"].items():
         if "error" in r or not r.get("setup"):
             res["verdicts"][f"STA {c}"] = f"FAIL: {r.get('error', 'no result')}"

@@ -29,7 +29,6 @@ OUR_LIB_DIR = ROOT / "views/lib"
 DROP_IN = ROOT / "views/orfs/dovetick.mk"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 CORNERS = ("tt", "ss", "ff")
-ORFS_CORNER = {"tt": "typ", "ss": "slow", "ff": "fast"}
 
 
 class FlowError(RuntimeError):
@@ -107,7 +106,6 @@ class Paths:
         self.results = self.work / "results" / base
         self.logs = self.work / "logs" / base
         self.reports = self.work / "reports" / base
-        self.objects = self.work / "objects" / base
         self.synth_v = self.results / "1_2_yosys.v"
         self.final_odb = self.results / "6_final.odb"
         self.final_gds = self.results / "6_final.gds"

@@ -91,18 +91,14 @@ puts "VALUE tns_hold [format %.4f [total_negative_slack -min]]"
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
-{POWER}
 exit
 '''
 
-# total power (W) with OpenSTA's default activities, parsed from report_power's "Total" row
-POWER_TCL = "report_power -digits 6"
 
-
-def sta(netlist, sdc, spef, design, out_dir, lib_dir=None, extra_tcl="", power_corners=("tt",)):
+def sta(netlist, sdc, spef, design, out_dir, lib_dir=None, extra_tcl=""):
     """OpenSTA at each corner with the kit's Liberty (and ours from lib_dir, if given): worst setup and
-    hold slack with their end points, TNS, every RESULT/VALUE line extra_tcl prints, warnings; the
-    total power at power_corners.  {corner: {...}}."""
+    hold slack with their end points, TNS, every RESULT/VALUE line extra_tcl prints, warnings.
+    {corner: {...}}."""
     d = Path(out_dir)
     d.mkdir(parents=True, exist_ok=True)
     res = {}
@@ -117,7 +113,7 @@ def sta(netlist, sdc, spef, design, out_dir, lib_dir=None, extra_tcl="", power_c
         spef_cmd = f"read_spef {spef}" if spef and Path(spef).exists() else ""
         tcl = (STA_TCL.replace("{LIBS}", "{" + " ".join(map(str, libs)) + "}").replace("{NETLIST}", str(netlist))
                .replace("{DESIGN}", design).replace("{SDC}", str(sdc)).replace("{SPEF}", spef_cmd)
-               .replace("{EXTRA}", extra_tcl).replace("{POWER}", POWER_TCL if corner in power_corners else ""))
+               .replace("{EXTRA}", extra_tcl))
         (d / f"{corner}.tcl").write_text(tcl)
         rc, out, _ = run(["sta", "-no_init", "-no_splash", "-exit", d / f"{corner}.tcl"], d / f"{corner}.log", check=False)
         r = {"spef": bool(spef_cmd), "rc": rc}
@@ -129,9 +125,6 @@ def sta(netlist, sdc, spef, design, out_dir, lib_dir=None, extra_tcl="", power_c
             m = re.match(r"VALUE (\S+) (\S+)", line)
             if m:
                 r[m.group(1)] = float(m.group(2))
-            m = re.match(r"Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", line)
-            if m and corner in power_corners:
-                r["power_w"] = float(m.group(4))
         r["messages"] = [ln for ln in out.splitlines() if re.match(r"(Error|Warning)", ln)][:20]
         res[corner] = r
     return res
