@@ -60,8 +60,9 @@ block-test: cells
 	-$(PY) -m dovetick.block --clean
 	$(PY) -m pytest -q tests/test_block.py tests/test_lef.py
 
-# flow benchmark (not a test, not in CI): ORFS's gcd and flowbench/arith, each kit only and kit +
-# Dovetick (views/orfs/dovetick.mk) in one invocation, signed off; writes reports/flowbench.md
+# flow benchmark (not a test, not in CI): ORFS's gcd and flowbench/arith, each kit only, kit +
+# Dovetick (views/orfs/dovetick.mk) and with its adder map on, in one invocation, signed off
+# (25 min on 8 cores); writes reports/flowbench.md
 flowbench: cells views
 	$(PY) -m dovetick.flowbench
 	cp build/flowbench.md reports/flowbench.md

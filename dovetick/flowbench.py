@@ -1,17 +1,18 @@
-"""Flow benchmark: does the library help or harm a real ORFS design?  Each design runs twice through
-ORFS on ihp-sg13g2 in one invocation, with the kit's cells alone and with the shipped drop-in
-configuration views/orfs/dovetick.mk added (DVT_CELLS=1); same RTL, constraints, seed and corners
-(flowbench/common.mk).  Every result is signed off (kit DRC --no_density, deep LVS, OpenSTA at
+"""Flow benchmark: does the library help or harm a real ORFS design?  Each design runs three times
+through ORFS on ihp-sg13g2 in one invocation (VARIANTS): with the kit's cells alone, with the shipped
+drop-in configuration views/orfs/dovetick.mk added (DVT_CELLS=1), and with its adder map turned on
+(DOVETICK_ADDERS=1); same RTL, constraints, seed and corners (flowbench/common.mk).  Every result is signed off (kit DRC --no_density, deep LVS, OpenSTA at
 tt/ss/ff on the routed netlist with SPEF, Icarus gate-level simulation against the RTL).
 
-    python -m dovetick.flowbench                   both designs, both variants, flow + sign-off;
+    python -m dovetick.flowbench                   every design and variant, flow + sign-off;
                                                    writes build/flowbench/result.json and build/flowbench.md
                                                    (`make flowbench` copies it to reports/flowbench.md)
     python -m dovetick.flowbench --synth-only      ORFS synthesis alone of every design with the shipped
                                                    configuration (the CI check, seconds): it must finish
-                                                   (gcd takes ORFS's abc9 path) and map the adders onto our
-                                                   cells; and the check must fail with each setting of
-                                                   PLANTED removed; build/flowbench/synth.json
+                                                   (gcd takes ORFS's abc9 path), and arith with the adder
+                                                   map on must get our adder cells; and the check must fail
+                                                   with each setting of PLANTED removed;
+                                                   build/flowbench/synth.json
     python -m dovetick.flowbench --from-json       the report again from build/flowbench/result.json
     --designs gcd,arith   --jobs N (flows at once; NUM_CORES = cores / N)
 
@@ -337,9 +338,9 @@ def main(argv=None):
         for name, v in verdicts.items():
             say(f"{name}: {'ok' if v['ok'] else 'FAIL'}" + ("" if v["ok"] else ": " + "; ".join(v["why"])))
         return 0 if all(v["ok"] for v in verdicts.values()) else 1
-    jobs = max(1, min(ns.jobs, 2 * len(designs)))
-    per = max(1, cores // jobs)
     runs = [(d, v) for d in designs for v in VARIANTS]
+    jobs = max(1, min(ns.jobs, len(runs)))
+    per = max(1, cores // jobs)
     t0 = time.monotonic()
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         results = list(ex.map(lambda dv: full_run(dv[0], dv[1], per), runs))

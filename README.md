@@ -30,7 +30,7 @@ cells, and each again with one setting of the configuration removed, which the c
 
 Other targets: `make lib` characterises the Liberty afresh into `views/lib` (LIB_CELLS=, LIB_JOBS=),
 `make block-test` runs the block alone, `make flowbench` runs the flow benchmark (below; not a test,
-about 40 min on 8 cores), `make reports` copies the generated reports over the committed ones (after
+about 25 min on 8 cores), `make reports` copies the generated reports over the committed ones (after
 `make test`).
 
 ## Using the cells in an ORFS design
