@@ -41,6 +41,7 @@ test: cells
 	-$(PY) -m dovetick.function --corners tt,ss,ff --json build/function.json
 	-$(PY) -m dovetick.clockcells --json build/clockcells.json
 	-$(PY) -m dovetick.cbsip_suite --function-json build/function.json
+	-$(PY) -m dovetick.damage
 	-$(PY) -m dovetick.drive
 	-$(PY) -m dovetick.datasheet
 	-$(PY) -m dovetick.libcheck
@@ -73,6 +74,7 @@ reports:
 	cp build/cbsip.md reports/cbsip.md
 	cp build/datasheets/datasheets.md docs/datasheets.md
 	cp build/block.md reports/block.md
+	cp build/damage.md reports/damage.md
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@ import sys
 import time
 
 from . import cbsip, dtoq, function
-from .compile import compile_file
+from .damage import compiled_sticks, swap_labels
 from .extract import extract
 from .netlist import clocked_transistors, load_cell
 from .verify import lvs
@@ -55,28 +55,13 @@ def function_runs(netlist, label, corners=CORNERS, edges=300):
 # ---- the planted faults: each is a damaged copy of the sticks (and netlist) --------------------
 
 def _edit_sticks(name, edit):
-    """Write a damaged copy of the sticks, compile it; returns the GDS path."""
-    with open(STICKS) as f:
-        text = f.read()
-    damaged = edit(text)
-    if damaged == text:
-        raise RuntimeError(f"fault {name}: the edit changed nothing in {STICKS}")
-    d = f"{FAULT_DIR}/{name}"
-    os.makedirs(d, exist_ok=True)
-    path = f"{d}/{CELL}.sticks"
-    with open(path, "w") as f:
-        f.write(damaged)
-    compile_file(path, d)
-    return f"{d}/{CELL}.gds"
+    """A damaged copy of the sticks (edit: text -> text), compiled in FAULT_DIR/name: the GDS path."""
+    return compiled_sticks(CELL, edit(open(STICKS).read()), f"{FAULT_DIR}/{name}")
 
 
 def swap_d_clk(text):
     """D and CLK swapped: their pin labels trade places."""
-    lines = text.splitlines()
-    d = next(i for i, l in enumerate(lines) if l.split()[:2] == ["label", "D"])
-    c = next(i for i, l in enumerate(lines) if l.split()[:2] == ["label", "CLK"])
-    lines[d], lines[c] = lines[d].replace("label D", "label CLK"), lines[c].replace("label CLK", "label D")
-    return "\n".join(lines) + "\n"
+    return swap_labels(text, "D", "CLK")
 
 
 def cut_split_path(text):

@@ -1,5 +1,6 @@
 """Per-cell checks with the kit's own decks: DRC alone, DRC of an abutment array with kit cells,
-LVS against the Hdl21 CDL.  Results go to build/check/<cell>.json and reports/cells.md.
+LVS against the Hdl21 CDL; no cell equal to a kit cell (dovetick.kitxor, build/kitxor.json).
+Results go to build/check/<cell>.json and build/cells.md (make reports copies it to reports/cells.md).
 
 python -m dovetick.check [CELL...]    (all cells, in parallel up to nproc)
 """
@@ -10,7 +11,7 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 
-from . import tech
+from . import kitxor, tech
 from .build import BUILD, cell_names
 from .verify import abutment_array, drc, lvs
 
@@ -78,7 +79,7 @@ def cell_facts(name):
     return res.width, len(res.devices), schematic
 
 
-def report(results, path):
+def report(results, path, kitxor_results=None):
     kit = kit_sizes()
     lines = ["# Cells", "",
              "Written by `make check` (`python -m dovetick.check`) from the kit's DRC (`run_drc.py --no_density`, "
@@ -95,6 +96,8 @@ def report(results, path):
                      f"| {r['drc']} | {r['drc_abut']} | {'match' if r['lvs_match'] else 'MISMATCH'} "
                      f"| {k or '-'} | {round(kw / 0.48) if kw else '-'} | {f'{kw * 3.78:.2f}' if kw else '-'} |")
     lines.append("")
+    if kitxor_results is not None:
+        lines += kitxor.section(kitxor_results)
     with open(path, "w") as f:
         f.write("\n".join(lines))
 
@@ -120,7 +123,13 @@ def main(argv):
         if os.path.exists(f"{BUILD}/check/{n}.json"):
             with open(f"{BUILD}/check/{n}.json") as f:
                 on_disk.append(json.load(f))
-    report(on_disk, f"{BUILD}/cells.md")
+    t0 = time.monotonic()
+    kx = kitxor.compare_all()
+    with open(f"{BUILD}/kitxor.json", "w") as f:
+        json.dump(kx, f, indent=1)
+    print(f"kit XOR: {sum(len(r['pairs']) for r in kx)} pairs in {time.monotonic() - t0:.1f} s "
+          f"(build/kitxor.json)", flush=True)
+    report(on_disk, f"{BUILD}/cells.md", kx)
     bad = [r["cell"] for r in results if r["drc"] or r["drc_abut"] or not r["lvs_match"]]
     return 1 if bad else 0
 

@@ -210,8 +210,9 @@ def ramp(t50, full, a, b):
     return [(t50 - full / 2, a), (t50 + full / 2, b)]
 
 
-def bench_arc(name, cell, corner, path, slew, load):
-    """(description, liberty selector, simulated delay ns) of the cell's checked arc."""
+def bench_arc(name, cell, corner, path, slew, load, run="libcheck"):
+    """(description, liberty selector, simulated delay ns) of the cell's checked arc; the deck
+    runs in build/sim/<run>/<cell>_<corner>."""
     _, vdd, _ = spice.CORNERS[corner]
     full = slew / 0.6
     plist = subckt_ports(path, name)
@@ -259,7 +260,7 @@ def bench_arc(name, cell, corner, path, slew, load):
     # maximum step 5 ps: with 2 ps the flops at ff ended in "timestep too small" (2.5e-24 s) on the
     # D source at the very stop time, whatever the stop (6.29, 7, 7.5 ns)
     lines += meas + [f".tran 1p {stop:.3f}n 0 5p"]
-    r = spice.run("\n".join(lines), corner=corner, name=f"libcheck/{name}_{corner}")
+    r = spice.run("\n".join(lines), corner=corner, name=f"{run}/{name}_{corner}")
     d = max(r["d0"], r["d1"]) if kind == "pulse" else r["d"]
     return desc, sel, d * 1e9
 
@@ -283,24 +284,28 @@ def point_of(name, cell):
 
 
 def resim_one(args):
-    name, corner, lib_path, path = args
+    """(name, corner, lib_path, netlist[, (si, li), run]): the arc of probe_of() simulated at grid
+    point (si, li) (default point_of()) against the table value of lib_path."""
+    name, corner, lib_path, path = args[:4]
+    point = args[4] if len(args) > 4 else None
+    run = args[5] if len(args) > 5 else "libcheck"
     try:
         cell = load_cell(str(ROOT / "cells" / name))
         lib = parse(open(lib_path).read())
         probe = probe_of(name, cell)
-        si, li = point_of(name, cell)
+        si, li = point or point_of(name, cell)
         i1, i2, rows = table(lib, name, *probe)
         # a flop's CLK->Q table ends at its CLK max_transition (ff: dvt_cbsip_1 0.174 ns):
         # take the last transition it has when RESIM_POINT lies beyond it
         si, li = min(si, len(i1) - 1), min(li, len(i2) - 1)
         if path.startswith("ERROR"):
             raise RuntimeError(path)
-        desc, sel, sim = bench_arc(name, cell, corner, path, i1[si], i2[li])
+        desc, sel, sim = bench_arc(name, cell, corner, path, i1[si], i2[li], run)
         if sel != probe:
             raise RuntimeError(f"bench arc {sel} is not the table's {probe}")
         tab = rows[si][li]
         rel = (sim - tab) / tab
-        return {"cell": name, "corner": corner, "arc": desc, "slew": i1[si], "load": i2[li],
+        return {"cell": name, "corner": corner, "arc": desc, "point": [si, li], "slew": i1[si], "load": i2[li],
                 "table": tab, "sim": round(sim, 5), "rel": round(rel, 4), "ok": abs(rel) <= RESIM_TOL}
     except Exception as e:  # noqa: BLE001 - a verdict for every cell
         return {"cell": name, "corner": corner, "error": str(e)[:500], "ok": False}
@@ -394,14 +399,14 @@ def run_sta(libs, cells):
 
 # ---- (d) planted fault ----------------------------------------------------------------------------
 
-def plant_fault(libtext, cell, corner, factor):
-    """The text with the table value that (b) checks for `cell` multiplied by `factor`:
-    (faulty text, old value, new value)."""
+def plant_fault(libtext, cell, corner, factor, point=None):
+    """The text with the table value that (b) checks for `cell` (at grid point `point`, default
+    point_of()) multiplied by `factor`: (faulty text, old value, new value)."""
     c = load_cell(str(ROOT / "cells" / cell))
     lib = parse(libtext)
     probe = probe_of(cell, c)
     i1, i2, rows = table(lib, cell, *probe)
-    si, li = point_of(cell, c)
+    si, li = point or point_of(cell, c)
     old = rows[si][li]
     block = cell_block(libtext, cell)
     start = libtext.index(block)

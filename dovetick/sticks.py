@@ -166,6 +166,7 @@ def parse(path, text=None):
     _find_islands(st)
     _find_nets(st)
     _apply_labels(st)
+    _check_gates_contacted(st)
     return st
 
 
@@ -359,6 +360,15 @@ def _apply_labels(st):
         r, c, (line, col) = labelled[p]
         if not conducts(st.ch(r, c), "m1"):
             raise SticksError(st.path, line, col, f"pin {p} must be labelled on Metal1")
+
+
+def _check_gates_contacted(st):
+    """Every gate's poly must reach a poly contact '#': poly alone joins nothing but other gates,
+    so a gate whose poly net holds no contact is floating (an open a compiler can see, not only LVS)."""
+    contacted = {st.net_of(("poly", r, c)) for r, c, ch in st.cells() if ch in CONT_POLY}
+    for r, c, ch in st.cells():
+        if ch in GATE_CHARS and st.net_of(("poly", r, c)) not in contacted:
+            raise st.err(r, c, f"gate '{ch}' is floating: its poly reaches no poly contact '#'")
 
 
 def net_name(st, node):

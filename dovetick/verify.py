@@ -96,11 +96,19 @@ def count_lyrdb(path):
     return counts
 
 
-def drc(gds, topcell, run_dir, timeout=3600, mp=None):
+KLAYOUT_CRASH = "Crash log written to"   # KLayout's own words when it dies on a signal
+
+
+def drc(gds, topcell, run_dir, timeout=3600, mp=None, threads=1):
     """Full kit DRC deck (no density) on one top cell.
 
     Returns (total violations, {rule: count}).  Raises VerifyError when no
     result database was written.  The time taken is in drc.last_seconds.
+    threads: KLayout's threads per deck run (run_drc.py's --density_thr sets the deck's
+    `threads` for every table, default all CPUs): 1, since our callers run decks in parallel
+    (mp= tables at once, or a pool of cells) and 8 threads in each of 17 runs crashed KLayout
+    once (signal 11).  A run that KLayout's crash handler reports is run once more; the verdict
+    is only ever read from a run that completed.
     """
     gds = Path(gds).resolve()
     if not gds.is_file():
@@ -108,10 +116,15 @@ def drc(gds, topcell, run_dir, timeout=3600, mp=None):
     run_dir = _prepare(run_dir, ["*.lyrdb"])
     script = pdk_dir() / "libs.tech/klayout/tech/drc/run_drc.py"
     args = [script, f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
-            "--no_density"]
+            "--no_density", f"--density_thr={int(threads)}"]
     if mp:
         args.append(f"--mp={int(mp)}")
     rc, out, secs = _run(args, run_dir, "verify_drc_console.log", timeout)
+    if rc != 0 and KLAYOUT_CRASH in out:
+        (run_dir / "verify_drc_console_crashed.log").write_text(out)
+        run_dir = _prepare(run_dir, ["*.lyrdb"])
+        rc, out, secs2 = _run(args, run_dir, "verify_drc_console.log", timeout)
+        secs += secs2
     drc.last_seconds = secs
     # run_drc.py merges the per-table databases into <stem>_<top>_full.lyrdb
     # and deletes the parts; with a single table it keeps that one file.

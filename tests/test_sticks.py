@@ -23,6 +23,7 @@ ERRORS = {
     "off_grid_width": (3, 9, "off the 5 nm grid"),
     "pin_without_label": (4, 7, "pin A has no label"),
     "series_widths": (13, 4, "series gates '1' and '2' have different widths"),
+    "gate_floating": (8, 3, "gate '2' is floating: its poly reaches no poly contact"),
 }
 
 

@@ -21,7 +21,11 @@ clocked transistors, planted faults); drive 2 against drive 1; the datasheets (o
 the same benches); the Liberty checks (regeneration, two cells re-characterised, one arc per cell and
 corner re-simulated, OpenSTA, a planted fault); the block (ORFS place and route with the kit's cells,
 kit DRC and deep LVS of the merged GDS, OpenSTA at tt/ss/ff, gate-level simulation against the RTL);
-then pytest, which fails on any verdict of the above and holds the compiler's and views' unit tests.
+the damaged copies (a GDS with a Metal1 space cut below M1.b, a gate's only contact removed in a GDS
+and in the sticks, two flop inputs swapped, an inner node cut, a LEF pin moved off its shape, a Liberty
+delay halved in the .lib alone and in the measurements and .lib alike) and the fourth planted fault
+(dvt_xor3_1's inner-stage inputs exchanged with C), each given to the checks that must catch it
+(`reports/damage.md`); then pytest, which fails on any verdict of the above and holds the compiler's and views' unit tests.
 
 Then, before pytest: ORFS's synthesis of `gcd` (its abc9 path) with the shipped drop-in configuration
 (below) and of `flowbench/arith` with its adder map on, which must finish and map the adders onto our
@@ -80,14 +84,14 @@ kit-only, kit + Dovetick as shipped, and with the adder map on, same seed and pe
 | `views/lef/dovetick.lef`, `views/lef/<cell>.lef` | LEF abstracts from the compiled GDS | `python -m dovetick.lef` (`make` writes `build/lef`) |
 | `views/lib/dovetick_{tt_1p20V_27C,ss_1p08V_125C,ff_1p32V_m40C}.lib` | Liberty from our ngspice runs on the extracted cells; every flop `dont_use` | `make lib` (`make` writes `build/liberty` from the measurements) |
 | `views/lib/raw/<corner>.json.gz` | the measurements the .lib files are written from | `make lib` |
-| `reports/cells.md`, `reports/cbsip.md`, `reports/block.md`, `docs/datasheets.md` | cell table, CBS_ip suite, the block, datasheet key numbers | `make test` into `build/`, then `make reports` |
+| `reports/cells.md`, `reports/cbsip.md`, `reports/block.md`, `reports/damage.md`, `docs/datasheets.md` | cell table (and the XOR against every kit cell of the same width), CBS_ip suite, the block, the damaged copies, datasheet key numbers | `make test` into `build/`, then `make reports` |
 | `views/orfs/dovetick.mk`, `views/orfs/dovetick_adders.v` | the drop-in ORFS configuration and its adder map | hand-written (tests/test_orfs.py holds its dont_use list equal to the Liberty's) |
 | `reports/flowbench.md` | the flow benchmark | `make flowbench` |
 | `reports/open.md` | every figure not yet met: what, measured value, goal, issue (`.ci/run` prints it) | by hand, from the reports |
 
 `make test` proves the LEF byte-equal to a regeneration, the Liberty text equal to what the writer makes
 of the measurements (and two cells' numbers equal to a fresh characterisation), and `reports/cells.md`
-and `docs/datasheets.md` equal to this run; `reports/cbsip.md` and `reports/block.md` carry wall times
+and `docs/datasheets.md` equal to this run; `reports/cbsip.md`, `reports/block.md` and `reports/damage.md` carry wall times
 and dates, so they are a record of the run that made them.
 
 ## How a cell is made
@@ -112,7 +116,9 @@ Each cell has a folder `cells/<cell>/` with
 | `dovetick/clockcells.py` | the clock-phase and pulse cells: DC levels, windows, pulse widths |
 | `dovetick/drive.py` | drive 2 against drive 1 at a fixed load |
 | `dovetick/bench.py`, `datasheet.py` | shared benches for our cells and the kit's; one-page PDF datasheets |
-| `dovetick/lef.py` | LEF from the compiled GDS |
+| `dovetick/lef.py`, `lefcheck.py` | LEF from the compiled GDS; an independent check of a LEF against its GDS |
+| `dovetick/damage.py` | damaged copies of the views and the checks that must catch them |
+| `dovetick/kitxor.py` | XOR of every cell against every kit cell of the same width (no copies) |
 | `dovetick/liberty.py`, `characterise.py`, `libwrite.py`, `libcheck.py`, `libbench.py` | Liberty: command line and measurement files; characterisation (ngspice); writer; its checks (regeneration, re-simulation, OpenSTA, planted fault); CPU against an older revision |
 | `dovetick/orfs.py`, `signoff.py` | running an ORFS flow and reading its results; sign-off of a routed block (kit DRC, deep LVS, OpenSTA, gate-level simulation) |
 | `dovetick/block.py`, `blockreport.py`, `pinaccess.py` | the block: views, flow, sign-off, both clock edges in STA; its report; pin access at our cells (audit, router findings) |

@@ -52,7 +52,8 @@ ptap/ntap strips under the rails with contacts every site, NWell, pSD and prBoun
 
 Anything the compiler cannot make correct is an error naming `file:line:col`, and no GDS is written:
 unknown character, ragged rows, poly over diffusion without a gate class (or a class with no `width`
-line), two series gates of different widths with no contact between them (Act.c), a gate with no contact on one side of its island, a label on nothing, one net labelled on two
+line), two series gates of different widths with no contact between them (Act.c), a gate with no contact on one side of its island, a gate whose poly reaches no poly contact `#`
+(floating), a label on nothing, one net labelled on two
 unconnected shapes (or two names on one net: a short), a row that does not fit in 3.78 um, a shape
 below a minimum-area rule (Act.d, Gat.e, M1.d).
 
