@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells views datasheets check test reports clean block-test lib flowbench
+.PHONY: all cells views datasheets check test reports clean block-test lib libbench flowbench
 all: cells views datasheets
 
 $(VENV)/.installed: requirements.txt
@@ -45,15 +45,21 @@ test: cells
 	-$(PY) -m dovetick.drive
 	-$(PY) -m dovetick.datasheet
 	-$(PY) -m dovetick.libcheck
+	-$(PY) -m dovetick.librechar
 	-$(PY) -m dovetick.block --clean
 	-$(PY) -m dovetick.flowbench --synth-only
 	$(PY) -m pytest -q tests
 
-# Liberty: characterise (ngspice, 75 min on 6 cores from scratch, 7.2 CPU hours; cached per task in build/lib/cache)
-# and write views/lib/*.lib and views/lib/raw/*.json.gz; LIB_CELLS= a subset, LIB_JOBS= workers
+# Liberty: characterise at the six corners (ngspice; cached per task in build/lib/cache) and write
+# views/lib/*.lib and views/lib/raw/*.json.gz; LIB_CELLS= a subset, LIB_JOBS= workers
 lib: cells
 	$(PY) -m dovetick.check $(LIB_CELLS)
 	$(PY) -m dovetick.liberty $(if $(LIB_JOBS),--jobs $(LIB_JOBS)) $(LIB_CELLS)
+
+# characterisation speed, this revision against the one before issue 11, on a subset (a benchmark,
+# not a test): reports/libbench.md
+libbench: cells
+	$(PY) -m dovetick.libbench --out reports/libbench.md
 
 # the block (issue 6): ORFS on block/dvt_block.v with our cells, then DRC, LVS, STA, gate-level sim
 # (build/block.md, build/block.png); `test` runs it too

@@ -16,9 +16,9 @@ Simulation: ngspice's own time-step control with tight tolerances (TRAN_OPTIONS,
 TMAX_NS; setup/hold/mpw runs CONSTRAINT_OPTIONS): measured against a 1-2 ps maximum step with
 reltol 1e-6, see the comments at the constants.
 
-Combinational cells: one transient per (arc, input transition) holds all seven loads as seven
-DUT instances, each with its own supply source; the arc's input rises then falls (output rise
-and fall).  Arcs: every input and every state of the other inputs that makes the output depend
+Combinational cells: per (arc, input transition) one session of seven transients, one per load
+(run_loads), each with the instance's own supply source; the arc's input rises then falls
+(output rise and fall).  Arcs: every input and every state of the other inputs that makes the output depend
 on it (`when` conditions, as the kit writes them).
 Internal energy per transition = supply energy of the instance over the edge window minus its
 leakage current times the window, minus C_load * VDD^2 for an output rise (the energy the load
@@ -32,27 +32,19 @@ above PULSE_FULL x VDD (the others get no numbers).
 
 Double-edge flops (inputs D and CLK): Q = D sampled on both CLK edges (the Liberty form:
 dovetick/libwrite.py).
-  CLK->Q: one transient per CLK transition with the seven loads; D (same transition) changes
+  CLK->Q: per CLK transition one session of seven transients (the loads); D (same transition) changes
           once per phase, its ramp ending 1.5 ns before the next clock ramp (Q has settled by
           then).  Two edges set Q to 0 (the first starts from the DC operating point and is
           not checked); then edges rise/fall with Q rising, falling and not changing, so one
           run gives both arcs, Q internal power (average of the two clock edges), the CLK passive power
           (edges without a Q change) and the D passive power (D edges between clock edges).
-  setup / hold: a fast CLK edge (INIT_FULL) sets Q to the value the tested edge (opposite
-          direction, grid transition) must replace.  An instance passes when Q ends at the
-          captured value and the CLK(50 %) -> Q(50 %, last crossing) delay is at most 1.10 x
-          the delay of a reference instance in the same run whose D changed half a clock
-          phase (max(transition) + 1.5 ns) before the edge (10 % CLK->Q push-out).  Setup =
-          smallest D-before-CLK time (50 %-50 %) that passes (negative: D after CLK); hold =
-          smallest D-after-CLK time of the next D change that passes.  The value written is
-          the passing end of a bracket (largest failing, smallest passing tested value) at
-          most RES_NS = 3 ps wide (constraint_search: parallel instances per run, the first
-          level seeded from the table's solved neighbours, then levels placed by interpolating
-          CLK->Q / reference to 1.10).  Q load: CONSTRAINT_LOAD pF.
-  min_pulse_width: D held at the value Q does not have; a CLK pulse (high: rise then fall;
-          low: fall then rise) of width w (50 %-50 %); passes when Q takes D with at most 10 %
-          push-out of its delay after the first edge (reference: a pulse half a phase wide)
-          and keeps it.  rise_constraint = high pulse, fall_constraint = low pulse.
+  setup / hold / min_pulse_width: dovetick/constraint.py (a pass/fail search per table point
+          on one instance in one ngspice session: 10 % CLK->Q push-out against a reference
+          whose D, or pulse width, is half a clock phase from the edge; the passing end of a
+          bracket at most 3 ps wide).  Q load: CONSTRAINT_LOAD pF.
+
+Every transient simulates one instance (combinational, pulse and CLK->Q runs: one ngspice
+session per task, the seven loads one after the other, run_loads).
 
 ngspice is deterministic, so characterising again gives the same numbers.  All runs go through
 one process pool of `jobs` workers (the command line's default: tech.cores(), CPU affinity);
@@ -79,31 +71,27 @@ from .netlist import load_cell
 ROOT = spice.ROOT
 KIT_LIB_DIR = spice.KIT / "libs.ref/sg13g2_stdcell/lib"
 KIT_LIB = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
-           "ff": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
+           "ff": "sg13g2_stdcell_fast_1p32V_m40C.lib", "tt_hv": "sg13g2_stdcell_typ_1p50V_25C.lib",
+           "ss_hv": "sg13g2_stdcell_slow_1p35V_125C.lib", "ff_hv": "sg13g2_stdcell_fast_1p65V_m40C.lib"}
 RAW_DIR = ROOT / "build/lib"
 TEMPLATES = ("TIMING_DELAY_7x7ds1", "POWER_7x7ds1", "CONSTRAINT_4x4", "mpw_CONSTRAINT_4x4",
              "passive_POWER_7x1ds1")
 PUSHOUT = 1.10             # setup/hold/mpw criterion: CLK->Q at most 10 % over its reference
 CONSTRAINT_LOAD = 0.0234   # pF on Q for setup/hold/mpw (grid load index 1)
-# Setup/hold/mpw search (see constraint_search): seeded levels, final bracket RES_NS
-FIRST_LEVEL = 12           # instances of the unseeded first level over the whole range
-SEED_HALF, SEED_N = 0.1, 6 # seeded first level: seed +- 0.1 ns, 6 instances (40 ps apart); a seed
-PLANE_HALF, PLANE_N = 0.03, 5   # from three neighbours (a plane): +- 30 ps, 5 instances (15 ps apart)
-REFINE_N = 4               # instances of a refining level (RES_NS / 3 apart)
-UNIFORM_N = 13             # instances of a uniform level (a 40 ps bracket to 2.9 ps)
-MAX_RUNS = 12              # runs per table point at most (else an error)
-RES_NS = 0.003             # the value is the passing end of a bracket at most 3 ps wide
 INIT_FULL = 0.0186 / 0.6   # the init CLK edge of a constraint run: the grid's fastest transition
 INIT_SETTLE = 1.0          # ns from the init edge to the first D event (Q is checked there)
-Q_SETTLE = {"tt": 1.0, "ff": 1.0, "ss": 2.0}   # ns after the last tested event to the end of a
+Q_SETTLE = {"tt": 1.0, "ff": 1.0, "ss": 2.0, "tt_hv": 1.0, "ff_hv": 1.0, "ss_hv": 2.0}   # ns after the last tested event to the end of a
                            # constraint run (each run checks it exceeds 1.1 x CLK->Q + 0.5 ns)
 MPW_D_FULL = 0.1 / 0.6     # D ramp of the min_pulse_width runs
 # Time step: ngspice's own local-error control with tight tolerances instead of a tiny fixed
-# maximum step.  Measured during development (a 1 ps maximum-step variant of these decks, not
-# kept): delays/slews/energies/charges within 0.3 % at a quarter to an eighth of the run time.
+# maximum step, and Gear integration.  Measured on one-instance runs (run_loads) against reltol 1e-7
+# with a 5 ps maximum step (dvt_inv_1 ss and dvt_fa_1 tt, one input transition, seven loads):
+# delays and transitions within 0.1 %, energies within 1.6 % of the table's scale.  Trapezoidal
+# integration (ngspice's default) rings in the supply current at 0.3 ns steps: the leakage current
+# read over LEAK_WIN came out -81 nA for -0.44 nA, and the energies 34 % off.
 # What make test keeps of it: dovetick.libcheck re-simulates one arc per cell and corner with its
 # own deck (1 ps print step, 5 ps maximum step, default tolerances) against the table.
-TRAN_OPTIONS = ".options reltol=1e-6 trtol=1"
+TRAN_OPTIONS = ".options reltol=1e-6 trtol=1 method=gear"
 TMAX_NS = 0.3
 # Setup/hold/mpw runs: reltol 1e-5, trtol 1, maximum step 0.1 ns.  Measured on a hold run of
 # dvt_cbsip_1 (14 instances) against a 2 ps maximum step with reltol 1e-6: the same verdict for
@@ -328,14 +316,6 @@ def instance(cell, portlist, k, extra=None):
     return f"x{k} " + " ".join(nodes) + f" {cell}"
 
 
-def tran(stop, constraint=False):
-    """Transient to `stop` ns (plus two maximum steps: a measure ending at `stop` failed when the
-    run ended 50 ps later) under TRAN_OPTIONS with maximum step TMAX_NS, or for the setup/hold/
-    mpw runs under CONSTRAINT_OPTIONS with CONSTRAINT_TMAX_NS."""
-    opts, tmax = (CONSTRAINT_OPTIONS, CONSTRAINT_TMAX_NS) if constraint else (TRAN_OPTIONS, TMAX_NS)
-    return f"{opts}\n.tran {ns(tmax)} {ns(stop + 2 * tmax)} 0 {ns(tmax)}"
-
-
 LEAK_WIN = 0.5   # ns: the supply current at the end of a window (leakage): INTEG over the last
                  # LEAK_WIN, divided by it (ngspice's AVG failed "out of interval" near the run's end)
 
@@ -372,10 +352,29 @@ def _recovered_op(err, body, corner, name):
     return {k: res[k] for k in wanted}
 
 
+def run_loads(lines, meas, loads, corner, name, stop):
+    """One instance (number 0, its load the capacitor cl_0) run once per load in one ngspice
+    session: {measure_k: value} as if load k were instance k (the measure names of instance 0
+    end in _0).  Measures named l<..> or dl<..> (INTEG over LEAK_WIN) become average currents, as
+    in run().  (One transient of seven instances takes every instance through the union of their
+    time steps: 1.5x the CPU of seven transients of one.)"""
+    tmax = TMAX_NS
+    cmds = [f"tran {ns(tmax)} {ns(stop + 2 * tmax)} 0 {ns(tmax)}"] + [m[1:] for m in meas]
+    out = {}
+    with spice.Session("\n".join(lines + [TRAN_OPTIONS]), corner, name, op_recovery=True) as s:
+        for k, load in enumerate(loads):
+            for n, v in s.run([f"alter cl_0 = {load}p"] + cmds).items():
+                out[n[:-2] + f"_{k}"] = v
+    for k, v in out.items():
+        if v is not None and re.match(r"d?l\d", k):
+            out[k] = v / (LEAK_WIN * 1e-9)
+    return out
+
+
 # ---- combinational -------------------------------------------------------------------------------
 
 def settle_ns(corner):
-    return 15.0 if corner == "ss" else 10.0
+    return 15.0 if corner.startswith("ss") else 10.0
 
 
 def comb_task(cell_name, corner, view, out, pin, state, sense, si, grid):
@@ -397,7 +396,7 @@ def comb_task(cell_name, corner, view, out, pin, state, sense, si, grid):
     lines = [f".include {path}"]
     meas = []
     out_first = "rise" if sense == "positive_unate" else "fall"
-    for k, load in enumerate(grid["loads"]):
+    for k, load in enumerate(grid["loads"][:1]):        # instance 0; run_loads gives it every load
         extra = {p: ("VDD" if v else "0") for p, v in state.items()}
         lines.append(instance(cell_name, plist, k, extra))
         lines.append(f"vdd_{k} vdd_{k} 0 {vdd}")
@@ -417,9 +416,8 @@ def comb_task(cell_name, corner, view, out, pin, state, sense, si, grid):
                 f".meas tran q{e}_{k} INTEG i(vin_{k}) FROM={ns(ta)} TO={ns(ta + full)}",
                 f".meas tran v{e}_{k} FIND {o} AT={ns(tb)}",
             ]
-    body = "\n".join(lines + meas + [tran(stop)])
     name = f"liberty/{cell_name}/{out}_{pin}_{when_text(state) or 'all'}_s{si}"
-    r = run(body, corner, name)
+    r = run_loads(lines, meas, grid["loads"], corner, name, stop)
     res = {"d": [[None] * 7, [None] * 7], "t": [[None] * 7, [None] * 7],
            "e": [[None] * 7, [None] * 7], "c": [[None] * 7, [None] * 7]}
     for k, load in enumerate(grid["loads"]):
@@ -467,7 +465,7 @@ def pulse_task(cell_name, corner, view, out, si, grid):
     ramp_points(pts, t2, full, vdd, 0.0)
     h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
     lines, meas = [f".include {path}"], []
-    for k, load in enumerate(grid["loads"]):
+    for k, load in enumerate(grid["loads"][:1]):        # instance 0; run_loads gives it every load
         lines += [instance(cell_name, plist, k), f"vdd_{k} vdd_{k} 0 {vdd}", f"vin_{k} clk_{k} 0 {pwl(pts)}",
                   f"cl_{k} {out.lower()}_{k} 0 {load}p"]
         o = f"v({out.lower()}_{k})"
@@ -485,7 +483,7 @@ def pulse_task(cell_name, corner, view, out, si, grid):
                 f".meas tran v{e}_{k} FIND {o} AT={ns(tb)}",
             ]
     name = f"liberty/{cell_name}/pulse_{out}_s{si}"
-    r = run("\n".join(lines + meas + [tran(stop)]), corner, name)
+    r = run_loads(lines, meas, grid["loads"], corner, name, stop)
     res = {q: [[None] * 7, [None] * 7] for q in ("dr", "df", "tr", "tf", "e", "c", "pk")}
     for k, load in enumerate(grid["loads"]):
         for e, (ta, tb) in enumerate(win):
@@ -595,7 +593,7 @@ def clkq_task(cell_name, corner, view, si, grid):
     h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
     lines, meas = [f".include {path}"], []
     # windows: clock edge n: [te - full/2, d_at(te) - full/2); D event after edge n: [td - full/2, next edge - full/2)
-    for k, load in enumerate(grid["loads"]):
+    for k, load in enumerate(grid["loads"][:1]):        # instance 0; run_loads gives it every load
         lines += [instance(cell_name, plist, k), f"vdd_{k} vdd_{k} 0 {vdd}", f"vclk_{k} clk_{k} 0 {pwl(clk)}",
                   f"vd_{k} d_{k} 0 {pwl(dat)}", f"cl_{k} q_{k} 0 {load}p"]
         q = f"v(q_{k})"
@@ -616,9 +614,8 @@ def clkq_task(cell_name, corner, view, si, grid):
             meas += [f".meas tran de{n}_{k} INTEG i(vdd_{k}) FROM={ns(ta)} TO={ns(tb)}",
                      f".meas tran dl{n}_{k} INTEG i(vdd_{k}) FROM={ns(tb - LEAK_WIN)} TO={ns(tb)}",
                      f".meas tran dq{n}_{k} INTEG i(vd_{k}) FROM={ns(ta)} TO={ns(ta + full)}"]
-    body = "\n".join(lines + meas + [tran(stop)])
     name = f"liberty/{cell_name}/clkq_s{si}"
-    r = run(body, corner, name)
+    r = run_loads(lines, meas, grid["loads"], corner, name, stop)
     wrong = [(n, k, r[f"v{n}_{k}"]) for n in range(CLKQ_FROM, len(edges)) for k in range(7)
              if r[f"v{n}_{k}"] is None or abs(r[f"v{n}_{k}"] - CLKQ_D[n] * vdd) > 0.5 * vdd]
     if wrong:       # the flop does not work at this CLK transition (flop_region leaves it out)
@@ -659,305 +656,10 @@ def clkq_task(cell_name, corner, view, si, grid):
     return res
 
 
-def _constraint_deck(cell_name, corner, view, kind, cedge, ddir, d_full, c_full, values, vdd):
-    """One run: instance 0 is the reference, instances 1.. test `values` (ns).
-    kind setup/hold: cedge = tested CLK edge 'rise'/'fall', ddir = D transition 'rise'/'fall'.
-    kind mpw: cedge = 'rise' (high pulse) / 'fall' (low pulse); ddir unused.
-    Timeline: one fast CLK edge (INIT_FULL) sets Q to the value the tested edge must replace;
-    INIT_SETTLE later the first D event begins (Q is checked there: `vi_k`); the tested edge
-    follows; the run stops Q_SETTLE after the last tested event.  The reference keeps the old
-    definition: D (or the pulse width) half a clock phase, max(full) + 1.5 ns, from the edge.
-    Returns (deck body, tested values with None/width for the reference, captured value (0/1),
-    the tested edge's 50 % time, stop time)."""
-    path = view
-    plist = ports(path, cell_name)
-    half = flop_period(max(d_full, c_full)) / 2       # reference distance (old: H/2)
-    hv = vdd / 2
-    tA = 0.1 + INIT_FULL / 2
-    lines, meas = [f".include {path}"], []
-    settle = Q_SETTLE[corner]
-    if kind == "mpw":
-        up = cedge == "rise"
-        c0 = 0.0 if up else vdd                      # level before the pulse
-        cap = vdd if up else 0.0                      # captured value (D held there), Q starts at the other
-        tests = [half] + list(values)                 # reference: a pulse of half a phase
-        t_d = tA + INIT_FULL / 2 + INIT_SETTLE + d_full / 2     # D 50 %: 1-cap -> cap
-        t_pulse = t_d + half                          # first pulse edge 50 %
-        stop = t_pulse + max(tests) + c_full / 2 + settle
-        for k, w in enumerate(tests):
-            clk = [(0.0, vdd - c0)]
-            ramp_points(clk, tA, INIT_FULL, vdd - c0, c0)
-            # pulse of width w between 50 % points: a triangle when w < c_full
-            a = t_pulse
-            clk.append((a - c_full / 2, c0))
-            if w >= c_full:
-                clk += [(a + c_full / 2, vdd - c0), (a + w - c_full / 2, vdd - c0), (a + w + c_full / 2, c0)]
-            else:
-                peak = 0.5 + w / (2 * c_full)
-                clk += [(a + w / 2, c0 + (vdd - 2 * c0) * peak), (a + w + c_full / 2, c0)]
-            dat = [(0.0, vdd - cap)]
-            ramp_points(dat, t_d, d_full, vdd - cap, cap)
-            lines += [instance(cell_name, plist, k), f"vdd_{k} vdd_{k} 0 {vdd}",
-                      f"vclk_{k} clk_{k} 0 {pwl(clk)}", f"vd_{k} d_{k} 0 {pwl(dat)}",
-                      f"cl_{k} q_{k} 0 {CONSTRAINT_LOAD}p"]
-            first = "RISE" if up else "FALL"
-            meas += [f".meas tran d_{k} TRIG v(clk_{k}) VAL={hv} {first}=1 TD={ns(t_pulse - c_full)} "
-                     f"TARG v(q_{k}) VAL={hv} CROSS=LAST TD={ns(t_pulse - c_full)}",
-                     f".meas tran vi_{k} FIND v(q_{k}) AT={ns(t_d - d_full / 2)}",
-                     f".meas tran v_{k} FIND v(q_{k}) AT={ns(stop)}"]
-        return "\n".join(lines + meas + [tran(stop, constraint=True)]), tests, int(cap > 0), t_pulse, stop
-    # setup / hold
-    up = cedge == "rise"
-    c_start = vdd if up else 0.0                      # edge A (init) is opposite to the tested edge
-    v = 1 if ddir == "rise" else 0                    # setup: captured value = D after its transition
-    cap = v if kind == "setup" else 1 - v             # hold: captured value is the one D leaves
-    tests = [None] + list(values)
-    # earliest D event: the reference's (or a setup value beyond it)
-    first = max([half] + (list(values) if kind == "setup" else []))
-    t1 = tA + INIT_FULL / 2 + INIT_SETTLE + first + d_full / 2
-    last = c_full / 2 if kind == "setup" else max([c_full / 2] + [x + d_full / 2 for x in values])
-    stop = t1 + last + settle
-    for k, x in enumerate(tests):
-        clk = [(0.0, c_start)]
-        ramp_points(clk, tA, INIT_FULL, c_start, vdd - c_start)
-        ramp_points(clk, t1, c_full, vdd - c_start, c_start)
-        dat = [(0.0, (1 - cap) * vdd)]
-        if kind == "setup":
-            ramp_points(dat, t1 - (half if x is None else x), d_full, (1 - cap) * vdd, cap * vdd)
-        else:
-            ramp_points(dat, t1 - half, d_full, (1 - cap) * vdd, cap * vdd)
-            if x is not None:
-                ramp_points(dat, t1 + x, d_full, cap * vdd, (1 - cap) * vdd)
-        lines += [instance(cell_name, plist, k), f"vdd_{k} vdd_{k} 0 {vdd}",
-                  f"vclk_{k} clk_{k} 0 {pwl(clk)}", f"vd_{k} d_{k} 0 {pwl(dat)}",
-                  f"cl_{k} q_{k} 0 {CONSTRAINT_LOAD}p"]
-        cdir = "RISE" if up else "FALL"
-        meas += [f".meas tran d_{k} TRIG v(clk_{k}) VAL={hv} {cdir}=1 TD={ns(t1 - c_full)} "
-                 f"TARG v(q_{k}) VAL={hv} CROSS=LAST TD={ns(t1 - c_full)}",
-                 f".meas tran vi_{k} FIND v(q_{k}) AT={ns(t1 - first - d_full / 2)}",
-                 f".meas tran v_{k} FIND v(q_{k}) AT={ns(stop)}"]
-    return "\n".join(lines + meas + [tran(stop, constraint=True)]), tests, cap, t1, stop
-
-
-class CaptureError(RuntimeError):
-    """The reference instance (D half a phase before the edge) did not capture."""
-
-
-def _constraint_run(cell_name, corner, view, kind, cedge, ddir, d_full, c_full, values, vdd, name):
-    """Simulate one level; returns ([(pass, CLK->Q / reference or None) per value], reference
-    CLK->Q in ns)."""
-    body, tests, cap, t_edge, stop = _constraint_deck(cell_name, corner, view, kind, cedge, ddir,
-                                                      d_full, c_full, values, vdd)
-    r = run(body, corner, name)
-    for k in range(len(tests)):
-        vi = r.get(f"vi_{k}")
-        if vi is None or abs(vi - (1 - cap) * vdd) > 0.1 * vdd:
-            raise RuntimeError(f"{name} {corner}: instance {k}: Q={vi} V after the init edge, expected "
-                               f"{1 - cap} (see build/sim/{name})")
-    ref = r.get("d_0")
-    if ref is None or abs(r["v_0"] - cap * vdd) > 0.1 * vdd:
-        raise CaptureError(f"{name} {corner}: the reference instance did not capture (see build/sim/{name})")
-    if t_edge + PUSHOUT * ref * 1e9 + 0.5 > stop:
-        raise RuntimeError(f"{name} {corner}: the run stops less than 0.5 ns after the latest passing "
-                           f"Q edge ({PUSHOUT:g} x {ref * 1e9:.3f} ns): raise Q_SETTLE")
-    out = []
-    for k in range(1, len(tests)):
-        d, vend = r.get(f"d_{k}"), r.get(f"v_{k}")
-        captured = d is not None and vend is not None and abs(vend - cap * vdd) < 0.1 * vdd
-        out.append((captured and d <= PUSHOUT * ref, d / ref if captured else None))
-    return out, ref * 1e9
-
-
-def _grid(a, b, n):
-    return [a + (b - a) * j / (n - 1) for j in range(n)]
-
-
-def constraint_search(cell_name, corner, view, kind, cedge, ddir, d_full, c_full, lo, hi, seed, tag, hard_lo=None):
-    """Smallest passing value: the bottom of the pass region that reaches the largest tested
-    value, to a bracket (largest failing, smallest passing tested value) at most RES_NS wide;
-    the value written is its passing end.
-    Bracketing: without a seed the first level spans [lo, hi] (FIRST_LEVEL instances); with one
-    (predicted from solved neighbours) seed +- SEED_HALF (SEED_N instances; PLANE_HALF and PLANE_N
-    for a seed from three neighbours), moving with doubling
-    width until a fail lies below a pass.  Refining: the next values are REFINE_N instances RES_NS/3
-    apart around the value where CLK->Q / reference crosses PUSHOUT, interpolated linearly
-    between the bracket's ends, clipped into the bracket; a uniform level (UNIFORM_N) instead when
-    the failing end did not capture (no ratio), after a level that did not narrow the bracket
-    from both sides, or when the bracket is narrow."""
-    _, vdd, _ = spice.CORNERS[corner]
-    tested, trail = {}, []
-    ref_ns = None
-
-    def level(values):
-        nonlocal ref_ns
-        if len(trail) >= MAX_RUNS:
-            raise RuntimeError(f"{cell_name} {corner} {tag}: no {RES_NS * 1000:g} ps bracket after {MAX_RUNS} runs: "
-                               f"{sorted(tested.items())}")
-        name = f"liberty/{cell_name}/{tag}_L{len(trail)}"
-        res, ref_ns = _constraint_run(cell_name, corner, view, kind, cedge, ddir, d_full, c_full, values, vdd, name)
-        for x, (ok, ratio) in zip(values, res):
-            tested[x] = (ok, ratio)
-        trail.append([round(values[0], 4), round(values[-1], 4), len(values), sum(ok for ok, _ in res)])
-
-    def bracket():
-        xs = sorted(tested)
-        if not tested[xs[-1]][0]:
-            return xs[-1], None
-        j = len(xs) - 1
-        while j > 0 and tested[xs[j - 1]][0]:
-            j -= 1
-        return (xs[j - 1] if j > 0 else None), xs[j]
-
-    if seed is None:
-        level(_grid(lo, hi, FIRST_LEVEL))
-    else:
-        x, plane = seed
-        half, n = (PLANE_HALF, PLANE_N) if plane else (SEED_HALF, SEED_N)
-        x = min(max(x, lo + half), hi - half)
-        level(_grid(x - half, x + half, n))
-    width = 2 * (SEED_HALF if seed is None or not seed[1] else PLANE_HALF)
-    while True:
-        fail_x, pass_x = bracket()
-        if pass_x is None:                                # the top fails: the boundary is above
-            top = max(tested)
-            if top >= hi - 1e-9:
-                raise RuntimeError(f"{cell_name} {corner} {tag}: largest value {hi:.3f} ns fails: widen the range")
-            width *= 2
-            level(_grid(min(hi, top + width / (SEED_N - 1)), min(hi, top + width), SEED_N))
-        elif fail_x is None:                              # everything passes: the boundary is below
-            bottom = min(tested)
-            if bottom <= lo + 1e-9 and hard_lo is not None and hard_lo < lo - 1e-9:
-                lo = hard_lo                              # (hold: D may return before the edge)
-            elif bottom <= lo + 1e-9:
-                raise RuntimeError(f"{cell_name} {corner} {tag}: smallest value {lo:.3f} ns passes: widen the range")
-            width *= 2
-            level(_grid(max(lo, bottom - width), max(lo, bottom - width / (SEED_N - 1)), SEED_N))
-        else:
-            break
-    missed = False
-    while pass_x - fail_x > RES_NS + 1e-12:
-        gap = pass_x - fail_x
-        step = RES_NS / 3
-        if gap <= (REFINE_N + 1) * step:
-            values = [fail_x + gap * (j + 1) / (REFINE_N + 1) for j in range(REFINE_N)]
-        elif missed or tested[fail_x][1] is None:         # no estimate: a uniform level
-            n = min(UNIFORM_N, math.ceil(gap / RES_NS - 1e-9) - 1)
-            values = [fail_x + gap * (j + 1) / (n + 1) for j in range(n)]
-        else:
-            rf, rp = tested[fail_x][1], tested[pass_x][1]
-            if rf is not None and rf > rp:
-                x_est = fail_x + gap * (rf - PUSHOUT) / (rf - rp)
-            else:
-                x_est = (fail_x + pass_x) / 2
-            half = (REFINE_N - 1) / 2 * step
-            c = min(max(x_est, fail_x + step + half), pass_x - step - half)
-            values = [c - half + j * step for j in range(REFINE_N)]
-        level(values)
-        before = (fail_x, pass_x)
-        fail_x, pass_x = bracket()
-        if fail_x is None or pass_x is None:
-            raise RuntimeError(f"{cell_name} {corner} {tag}: the pass region changed while refining: "
-                               f"{sorted(tested.items())}")
-        missed = not (before[0] < fail_x and pass_x < before[1])
-    return {"value": pass_x, "ref_clkq": ref_ns, "runs": len(trail), "levels": trail}
-
-
-def constraint_range(kind, d_full, c_full):
-    """(lo, hi, hard_lo) in ns: the range of the unseeded first level and the limit below lo
-    a search may still move to.  Setup: D 50 % before CLK 50 %; hold: the next D change after
-    CLK (down to where it would overlap the reference's D ramp, half a phase before the edge);
-    min pulse width."""
-    if kind == "mpw":
-        return 0.005, 2.0 + c_full, 0.005
-    if kind == "setup":
-        lo = -(2.0 + c_full / 2)
-        return lo, 1.5 + d_full / 2 + c_full / 2, lo
-    half = flop_period(max(d_full, c_full)) / 2
-    return -(1.0 + d_full / 2), 2.5 + d_full / 2 + c_full / 2, -half + d_full + 0.05
-
-
-def _predict(solved, di, ci, slews):
-    """Seed (value, from a plane) of point (di, ci) from solved points: the plane through three
-    neighbours, else a line along the row or column (linear in the transition), else the one
-    neighbour; None without a solved neighbour."""
-    v = lambda a, b: solved.get(f"{a}|{b}", {}).get("value")
-    if v(di, ci - 1) is not None and v(di - 1, ci) is not None and v(di - 1, ci - 1) is not None:
-        return v(di, ci - 1) + v(di - 1, ci) - v(di - 1, ci - 1), True
-    for (a1, b1), (a2, b2), s0, s1, s2 in (((di, ci - 1), (di, ci - 2), slews[ci], slews[ci - 1], slews[ci - 2] if ci > 1 else 0),
-                                          ((di - 1, ci), (di - 2, ci), slews[di], slews[di - 1], slews[di - 2] if di > 1 else 0)):
-        if v(a1, b1) is not None and v(a2, b2) is not None:
-            return v(a1, b1) + (v(a1, b1) - v(a2, b2)) * (s0 - s1) / (s1 - s2), False
-        if v(a1, b1) is not None:
-            return v(a1, b1), False
-    return None
-
-
-def clock_works(cell_name, corner, view, edges, c_full, owner):
-    """True when the flop captures a 1 and a 0 (D settled half a phase before) on each CLK edge
-    of `edges` with CLK transition c_full; else the reason.  (dvt_spgff_1 evaluates in a window
-    a few gate delays long after each edge: a slow edge closes it, and precharge alone then
-    looks like capturing a 0.)  `owner` (the calling task) names the run directory: the setup and
-    hold tasks of one edge ask the same question in parallel, and one shared deck file was
-    rewritten under a running ngspice ("incomplete or empty netlist")."""
-    _, vdd, _ = spice.CORNERS[corner]
-    for cedge in edges:
-        for ddir in ("rise", "fall"):
-            name = f"liberty/{cell_name}/{owner}_works_{cedge}_{ddir}_c{c_full:.4f}"
-            try:
-                _constraint_run(cell_name, corner, view, "setup", cedge, ddir, INIT_FULL, c_full, [], vdd, name)
-            except CaptureError as e:
-                return str(e)
-    return True
-
-
-def constraint_table_task(cell_name, corner, view, kind, cedge, ddir, grid):
-    """Every point of one setup or hold table (4 D x 4 CLK transitions), in order; each point's
-    search is seeded with the nearest solved point.  A CLK transition at which clock_works fails
-    gets {"value": None, "why": ...} (see flop_region).  min_pulse_width: mpw_table_task."""
-    out, works = {}, {}
-    n = len(grid["cslews"])
-    for di, ci in [(di, ci) for di in range(n) for ci in range(n)]:
-        d_full, c_full = grid["cslews"][di] / 0.6, grid["cslews"][ci] / 0.6
-        if ci not in works:
-            works[ci] = clock_works(cell_name, corner, view, (cedge,), c_full, f"{kind}_{cedge}_{ddir}")
-        if works[ci] is not True:
-            out[f"{di}|{ci}"] = {"value": None, "why": works[ci]}
-            continue
-        seed = _predict(out, di, ci, grid["cslews"])
-        lo, hi, hard_lo = constraint_range(kind, d_full, c_full)
-        out[f"{di}|{ci}"] = constraint_search(cell_name, corner, view, kind, cedge, ddir, d_full, c_full,
-                                              lo, hi, seed, f"{kind}_{cedge}_{ddir}_d{di}_c{ci}", hard_lo)
-    return out
-
-
-def mpw_table_task(cell_name, corner, view, cedge, grid):
-    """min_pulse_width table of one pulse polarity: constraint_table_task's search per CLK
-    transition, except that a width whose every tested value passes down to the smallest,
-    constraint_range's 0.005 ns, is written as 0.005 ns with "bound": the flop takes a pulse
-    that only just crosses 50 % (its clock input switches before 50 % on that edge), so 5 ps,
-    measured to pass, bounds the 50 %-50 % minimum from above."""
-    out = {}
-    for ci in range(len(grid["mslews"])):
-        d_full, c_full = MPW_D_FULL, grid["mslews"][ci] / 0.6
-        key = f"0|{ci}"
-        works = clock_works(cell_name, corner, view, ("rise", "fall"), c_full, f"mpw_{cedge}")
-        if works is not True:
-            out[key] = {"value": None, "why": works}
-            continue
-        lo, hi, hard_lo = constraint_range("mpw", d_full, c_full)
-        try:
-            out[key] = constraint_search(cell_name, corner, view, "mpw", cedge, None, d_full, c_full, lo, hi,
-                                         _predict(out, 0, ci, grid["mslews"]), f"mpw_{cedge}_c{ci}", hard_lo)
-        except RuntimeError as e:
-            if f"smallest value {lo:.3f} ns passes" not in str(e):
-                raise
-            out[key] = {"value": lo, "bound": str(e)}
-    return out
-
-
 # ---- tasks ---------------------------------------------------------------------------------------
 
 def task_list(cells, corners, views, grids):
+    from .constraint import constraint_table_task, mpw_table_task
     tasks = []
     for corner in corners:
         g = grids[corner]
@@ -1108,7 +810,8 @@ def _store(slot, kind, key, res):
 
 def characterise(cells, corners, view, jobs, cache=True, kinds=None):
     """Run the tasks of `cells` at `corners` (only those of `kinds`, e.g. {"clkq", "leak"}, if
-    given) in one pool; returns ({corner: raw}, wall s, tasks, tasks from the cache)."""
+    given) in one pool; returns ({corner: raw}, wall s, tasks, tasks from the cache, ngspice CPU s
+    by task kind)."""
     grids = {c: kit_grid(c) for c in corners}
     views = resolve_views(cells, view)
     for n in cells:
@@ -1148,4 +851,4 @@ def characterise(cells, corners, view, jobs, cache=True, kinds=None):
                            f"build/lib/cache):\n" + "\n".join(errors[:20]))
     print("liberty: ngspice CPU s by task kind: " + ", ".join(f"{k} {v:.0f}" for k, v in sorted(cpu_kind.items())),
           flush=True)
-    return raw, time.time() - t0, len(tasks), cached
+    return raw, time.time() - t0, len(tasks), cached, cpu_kind

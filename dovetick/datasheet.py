@@ -26,7 +26,7 @@ from . import bench, spice, usage
 
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "datasheets"
-CORNERS = list(spice.CORNERS)
+CORNERS = list(spice.MAIN_CORNERS)
 KIT_LEF = spice.KIT / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 ROW_H = 3.78
 
@@ -180,7 +180,7 @@ def markdown(res):
          "One page per cell: `make` writes `build/datasheets/<cell>.pdf` (`python -m dovetick.datasheet`);",
          "this file is `build/datasheets/datasheets.md` from the same run (`make reports` copies it here).", "",
          "Conditions (every number, ours and the kit's, from the same benches in the same run):",
-         f"- corners: " + ", ".join(f"{k} {v[1]:.2f} V {v[2]:g} C ({v[0]})" for k, v in spice.CORNERS.items()) + ";",
+         f"- corners: " + ", ".join(f"{k} {v[1]:.2f} V {v[2]:g} C ({v[0]})" for k, v in spice.CORNERS.items() if k in CORNERS) + ";",
          f"- inputs: {bench.SLEW_TEXT}; every measured output drives {bench.LOAD_TEXT} (kit netlist) through an ammeter;",
          "- our cells: extracted netlists (Magic devices + parasitic C); kit cells: the kit's schematic SPICE netlist",
          "  (`libs.ref/sg13g2_stdcell/spice`, no wiring parasitics, so the kit side is slightly favoured);",
@@ -368,7 +368,7 @@ def pdf(args):
             t.set_fontsize(7.5)
         y -= 0.04 + h
     notes = [
-        "Conditions: " + ", ".join(f"{k} {v[1]:.2f} V {v[2]:g} C" for k, v in spice.CORNERS.items())
+        "Conditions: " + ", ".join(f"{k} {v[1]:.2f} V {v[2]:g} C" for k, v in spice.CORNERS.items() if k in CORNERS)
         + f"; inputs {bench.SLEW_TEXT}; each output loaded by {bench.LOAD_TEXT}.",
         f"Ours: {f['source']}.  Kit: its schematic SPICE netlist (no wiring parasitics).  Same benches, same run.",
         "Delay: input 50 % -> output 50 %.  Setup/hold: smallest offset with Q right and CLK->Q <= "

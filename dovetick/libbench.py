@@ -1,16 +1,23 @@
-"""ngspice CPU of the flop characterisation, this dovetick/characterise.py against an older revision.
+"""Characterisation speed: this revision against an older one, on a subset, in one run (a benchmark,
+not a test; `make libbench` writes reports/libbench.md).
 
-    python -m dovetick.libbench [--rev ff9e81a] [--cell dvt_cbsip_1] [--corner tt] [--jobs 6]
+    python -m dovetick.libbench [--rev dd4e6e1] [--flop dvt_cbsip_1] [--comb dvt_fa_1] [--corner tt]
+                                [--jobs N] [--out build/libbench.md]
 
-Runs a subset of one flop at one corner with both: the setup_rising and hold_rising tables for
-D rise (16 points each), the min_pulse_width rise table (4 points) and the 7 CLK->Q runs, and
-prints the ngspice CPU seconds per kind, the wall time and the largest difference of the
-constraint values.  The older module is taken from git (`git show REV:dovetick/characterise.py`,
-or dovetick/liberty.py at a revision before the two were split) into build/libbench/ and imported
-from there (its decks go to build/sim/libbench_old/).
+The subset: of the flop the setup_rising and hold_rising tables for D rise (16 points each), the
+min_pulse_width rise table (4 points) and the seven CLK->Q tasks; of the combinational cell every
+arc at input transitions 0, 3 and 6.  Both revisions run the same tasks in one process pool, the
+old one first; per task kind it prints tasks, ngspice processes, transients, ngspice CPU seconds
+and wall time, and the ratio old / new, and the largest difference of the results (constraints
+in ps; delays, transitions, energies and charges relative to the largest magnitude of the quantity
+in the task).  An old process ran one transient of every load (or tested value) as instances of
+one deck; a new process (one ngspice session) runs one transient per load or tested value.  The older code is taken from git (`git show
+REV:dovetick/characterise.py`) into build/libbench/ and imported from there; its decks go to
+build/sim/libbench_old/.
 """
 import argparse
 import importlib.util
+import json
 import os
 import resource
 import subprocess
@@ -19,7 +26,8 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 
 from . import characterise as new
-from . import spice, tech
+from . import constraint, spice, tech
+from .netlist import load_cell
 
 ROOT = spice.ROOT
 _OLD = None
@@ -30,18 +38,14 @@ def old_module(rev):
     if _OLD is None:
         d = ROOT / "build/libbench"
         d.mkdir(parents=True, exist_ok=True)
-        # the characterisation code of REV: characterise.py, or liberty.py before the split
-        stem = "characterise" if subprocess.run(["git", "cat-file", "-e", f"{rev}:dovetick/characterise.py"],
-                                                cwd=ROOT, capture_output=True).returncode == 0 else "liberty"
-        text = subprocess.run(["git", "show", f"{rev}:dovetick/{stem}.py"], cwd=ROOT, capture_output=True,
+        text = subprocess.run(["git", "show", f"{rev}:dovetick/characterise.py"], cwd=ROOT, capture_output=True,
                               text=True, check=True).stdout
         text = text.replace("from . import spice", "from dovetick import spice").replace(
             "from .netlist import", "from dovetick.netlist import").replace('f"liberty/', 'f"libbench_old/')
-        text = text.replace('RAW_DIR = ROOT / "build/lib"', 'RAW_DIR = ROOT / "build/libbench"').replace(
-            'build/lib/extract', 'build/libbench/extract')
-        path = d / f"{stem}_{rev}.py"
+        text = text.replace('RAW_DIR = ROOT / "build/lib"', 'RAW_DIR = ROOT / "build/libbench"')
+        path = d / f"characterise_{rev}.py"
         path.write_text(text)
-        spec = importlib.util.spec_from_file_location(f"{stem}_{rev}", path)
+        spec = importlib.util.spec_from_file_location(f"characterise_{rev}", path)
         _OLD = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(_OLD)
     return _OLD
@@ -49,62 +53,120 @@ def old_module(rev):
 
 def _job(a):
     which, rev, fname, args = a
-    mod = new if which == "new" else old_module(rev)
-    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    t = time.time()
-    res = getattr(mod, fname)(*args)
-    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return res, r1.ru_utime + r1.ru_stime - r0.ru_utime - r0.ru_stime, time.time() - t
-
-
-def jobs_for(which, rev, cell, corner, view, g):
-    out = []
-    if which == "new":
-        for kind, ce, dd in (("setup", "rise", "rise"), ("hold", "rise", "rise")):
-            out.append((kind, (which, rev, "constraint_table_task", (cell, corner, view, kind, ce, dd, g))))
-        out.append(("mpw", (which, rev, "mpw_table_task", (cell, corner, view, "rise", g))))
+    if which == "old":
+        fn = getattr(old_module(rev), fname)
     else:
-        for kind, ce, dd in (("setup", "rise", "rise"), ("hold", "rise", "rise")):
-            for di in range(4):
-                for ci in range(4):
-                    out.append((kind, (which, rev, "constraint_task", (cell, corner, view, kind, ce, dd, di, ci, g))))
-        for ci in range(4):
-            out.append(("mpw", (which, rev, "constraint_task", (cell, corner, view, "mpw", "rise", None, 0, ci, g))))
+        fn = getattr(constraint if fname in ("constraint_table_task", "mpw_table_task") else new, fname)
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    c0 = dict(spice.COUNTS)
+    t = time.time()
+    res = fn(*args)
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    counts = {k: spice.COUNTS[k] - c0[k] for k in c0}
+    return res, r1.ru_utime + r1.ru_stime - r0.ru_utime - r0.ru_stime, time.time() - t, counts
+
+
+def jobs_for(which, rev, flop, comb, corner, views, g):
+    out = []
+    fv, cv = views[flop], views[comb]
+    for kind, ce, dd in (("setup", "rise", "rise"), ("hold", "rise", "rise")):
+        out.append((kind, (which, rev, "constraint_table_task", (flop, corner, fv, kind, ce, dd, g))))
+    out.append(("mpw", (which, rev, "mpw_table_task", (flop, corner, fv, "rise", g))))
     for si in range(7):
-        out.append(("clkq", (which, rev, "clkq_task", (cell, corner, view, si, g))))
+        out.append(("clkq", (which, rev, "clkq_task", (flop, corner, fv, si, g))))
+    for o, i, st, sense in new.arcs(load_cell(str(ROOT / "cells" / comb))):
+        for si in (0, 3, 6):
+            out.append(("comb", (which, rev, "comb_task", (comb, corner, cv, o, i, st, sense, si, g))))
     return out
+
+
+def _diff(kind, a, b):
+    """Largest difference of one task's results: ps for constraints; otherwise per quantity (delay,
+    transition, energy, charge ...) relative to the largest magnitude of that quantity in the old
+    result (an energy near zero is measured against its table's scale)."""
+    if kind in ("setup", "hold", "mpw"):
+        d = [abs(a[p]["value"] - b[p]["value"]) * 1000 for p in a if a[p].get("value") is not None]
+        return max(d, default=0.0)
+    pairs = {}
+
+    def walk(x, y, top):
+        if isinstance(x, dict):
+            for k in x:
+                walk(x[k], y[k], top or k)
+        elif isinstance(x, list):
+            for u, v in zip(x, y):
+                walk(u, v, top)
+        elif isinstance(x, float) and isinstance(y, float):
+            pairs.setdefault(top, []).append((x, y))
+    walk(a, b, None)
+    worst = 0.0
+    for q, xy in pairs.items():
+        scale = max(abs(y) for _, y in xy)
+        if scale:
+            worst = max(worst, max(abs(x - y) for x, y in xy) / scale)
+    return worst
 
 
 def main(argv):
     ap = argparse.ArgumentParser(prog="python -m dovetick.libbench")
-    ap.add_argument("--rev", default="ff9e81a")
-    ap.add_argument("--cell", default="dvt_cbsip_1")
+    ap.add_argument("--rev", default="dd4e6e1", help="the older revision (default: before issue 11)")
+    ap.add_argument("--flop", default="dvt_cbsip_1")
+    ap.add_argument("--comb", default="dvt_fa_1")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--jobs", type=int, default=tech.cores())
+    ap.add_argument("--out", default="build/libbench.md")
     a = ap.parse_args(argv)
     os.chdir(ROOT)
     g = new.kit_grid(a.corner)
-    view = new.resolve_views([a.cell], "extracted")[a.cell][0]
-    values = {}
+    views = {c: v[0] for c, v in new.resolve_views([a.flop, a.comb], "extracted").items()}
+    old_module(a.rev)        # written and imported once, before the workers fork (they share it)
+    stats, results = {}, {}
     for which in ("old", "new"):
         t0 = time.time()
-        cpu = {}
-        jobs = jobs_for(which, a.rev, a.cell, a.corner, view, g)
+        jobs = jobs_for(which, a.rev, a.flop, a.comb, a.corner, views, g)
         with ProcessPoolExecutor(max_workers=a.jobs) as pool:
-            for (kind, job), (res, c, w) in zip(jobs, pool.map(_job, [j for _, j in jobs])):
-                cpu[kind] = cpu.get(kind, 0.0) + c
-                if kind != "clkq":
-                    if which == "new":
-                        for point, r in res.items():
-                            values.setdefault((which, kind), []).append(r["value"])
-                    else:
-                        values.setdefault((which, kind), []).append(res["value"])
-        print(f"libbench {which} ({a.rev if which == 'old' else 'working tree'}), {a.cell} {a.corner}: ngspice CPU s "
-              + ", ".join(f"{k} {v:.0f}" for k, v in cpu.items()) + f"; total {sum(cpu.values()):.0f}; "
-              f"wall {time.time() - t0:.0f} s with {a.jobs} workers", flush=True)
-    for kind in ("setup", "hold", "mpw"):
-        d = [n - o for o, n in zip(values[("old", kind)], values[("new", kind)])]
-        print(f"libbench {kind}: new - old from {min(d) * 1000:+.1f} to {max(d) * 1000:+.1f} ps over {len(d)} points")
+            for n, ((kind, _), (res, cpu, wall, counts)) in enumerate(zip(jobs, pool.map(_job, [j for _, j in jobs]))):
+                s = stats.setdefault((which, kind), {"tasks": 0, "processes": 0, "transients": 0, "cpu": 0.0})
+                s["tasks"] += 1
+                s["cpu"] += cpu
+                for k, v in counts.items():
+                    s[k] += v
+                results[(which, n)] = (kind, res)
+        stats[(which, "wall")] = time.time() - t0
+    kinds = ["setup", "hold", "mpw", "clkq", "comb"]
+    diff = {k: 0.0 for k in kinds}
+    for (which, n), (kind, res) in results.items():
+        if which == "new":
+            diff[kind] = max(diff[kind], _diff(kind, res, results[("old", n)][1]))
+    L = ["# Characterisation speed", "",
+         f"`make libbench` (`python -m dovetick.libbench`): {a.flop} (setup and hold rising, D rise; "
+         f"min_pulse_width rise; CLK->Q) and every arc of {a.comb} at three input transitions, corner "
+         f"{a.corner}, {a.jobs} workers; revision {a.rev} (old) against the working tree (new), one run.", "",
+         "| kind | tasks | old processes | old transients | old CPU s | new processes | new transients | new CPU s "
+         "| CPU old/new | largest difference |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for k in kinds + ["all"]:
+        pick = kinds if k == "all" else [k]
+        o = {f: sum(stats[("old", x)][f] for x in pick) for f in ("tasks", "processes", "transients", "cpu")}
+        w = {f: sum(stats[("new", x)][f] for x in pick) for f in ("tasks", "processes", "transients", "cpu")}
+        d = "" if k == "all" else (f"{diff[k]:.2f} ps" if k in ("setup", "hold", "mpw") else f"{diff[k]:.2%}")
+        L.append(f"| {k} | {o['tasks']} | {o['processes']} | {o['transients']} | {o['cpu']:.0f} | {w['processes']} "
+                 f"| {w['transients']} | {w['cpu']:.0f} | {o['cpu'] / max(w['cpu'], 1e-9):.2f} | {d} |")
+    L += ["", f"Wall: old {stats[('old', 'wall')]:.0f} s, new {stats[('new', 'wall')]:.0f} s "
+          f"(ratio {stats[('old', 'wall')] / stats[('new', 'wall')]:.2f}).", ""]
+    for corners in (("tt", "ss", "ff"), ("tt_hv", "ss_hv", "ff_hv")):
+        path = ROOT / f"build/lib/run_{'_'.join(corners)}.json"
+        if path.exists():
+            r = json.loads(path.read_text())
+            L += [f"Last full characterisation with `python -m dovetick.liberty` ({path.relative_to(ROOT)}): "
+                  f"{r['cells']} cells at {', '.join(r['corners'])}, {r['tasks']} tasks ({r['cached']} from the cache), "
+                  f"{r['workers']} workers on {r['cpus']} CPUs: {r['wall_s']:.0f} s wall, ngspice CPU "
+                  f"{r['ngspice_cpu_total_s']:.0f} s (" + ", ".join(f"{k} {v:.0f}" for k, v in r["ngspice_cpu_s"].items())
+                  + ").", ""]
+    text = "\n".join(L)
+    os.makedirs(os.path.dirname(a.out) or ".", exist_ok=True)
+    with open(a.out, "w") as f:
+        f.write(text)
+    print(text)
     return 0
 
 

@@ -2,18 +2,16 @@
 
     python -m dovetick.libcheck [--json build/libcheck.json] [--jobs N]
     python -m dovetick.libcheck --summary tt      (key numbers of one corner's .lib)
+    python -m dovetick.libcheck --diff OLD.lib NEW.lib   (largest difference per table kind)
 
 (a) regeneration: views/lib/raw/<corner>.json.gz (the measurements, committed) rewritten by the
-    writer of dovetick/libwrite.py gives the committed .lib text exactly; and REGEN_CELLS are
-    characterised again from scratch at REGEN_CORNER (fresh extraction, no cache) and every
-    number of their cell groups equals the committed one after the writer's rounding; so does
-    REGEN_FLOP's group with its CLK->Q runs and leakage characterised again (its setup/hold/
-    min_pulse_width from the committed measurements: a full flop is ~30 CPU min a corner).
+    writer of dovetick/libwrite.py gives the committed .lib text exactly, at every corner.
+    (The numbers themselves are characterised again, for a seeded sample, by dovetick.librechar.)
 (b) one arc per cell per corner simulated from scratch on a fresh Magic extraction with a bench
     of this module (not characterise.py's decks): one instance, one grid point (RESIM_POINT), and
     compared with the committed table value: within RESIM_TOL.  Flops: CLK->Q rising_edge
     cell_rise; the pulse cell: CLK->P cell_rise (worse edge); others: the first arc's delay.
-(c) OpenSTA reads the three files with the kit's Liberty of the same corner (one STA corner
+(c) OpenSTA reads the six files with the kit's Liberty of the same corner (one STA corner
     each) without a warning and times a netlist holding every cell: a flop-to-flop path through
     every combinational cell, launched once on the rising and once on the falling CLK edge.
 (d) planted fault: the .lib of one corner with the table value of (b) of one cell raised 20 %
@@ -40,11 +38,6 @@ from .netlist import load_cell
 
 ROOT = spice.ROOT
 RAW_COMMITTED = ROOT / "views/lib/raw"
-REGEN_CELLS = ["dvt_inv_1", "dvt_xor2_1"]
-REGEN_CORNER = "tt"
-# and of one flop the CLK->Q runs (delay and transition tables, Q internal power, CLK and D
-# power and capacitance) and leakage: 8 tasks, about 2 CPU minutes
-REGEN_FLOP, REGEN_FLOP_KINDS = "dvt_cbsip_1", ("clkq", "leak")
 RESIM_TOL = 0.10
 RESIM_POINT = (3, 3)          # grid indices (input transition, load) of the re-simulated arc
 FAULT = ("tt", "dvt_xor2_1", 1.20)
@@ -121,6 +114,59 @@ def table(lib, cell, pin, related, ttype, when, name):
     raise KeyError(f"{cell}/{pin}: no {ttype} timing from {related} when '{when}'")
 
 
+def table_kinds(lib):
+    """{(cell, path, table kind): [numbers]} of every table of a parsed library; kind is the
+    table group's name (cell_rise, rise_transition, rise_power, rise_constraint ...), with the
+    timing_type for constraints (setup_rising/rise_constraint ...)."""
+    out = {}
+
+    def walk(g, path, cell, ttype):
+        for x in g["groups"]:
+            if x["type"] == "cell":
+                walk(x, x["args"][0], x["args"][0], None)
+            elif x["type"] in ("pin", "timing", "internal_power", "leakage_power"):
+                a = x["attrs"]
+                here = path + f"/{x['type']}({','.join(x['args'])}){a.get('related_pin', '')}{a.get('when', '')}" \
+                    f"{a.get('timing_type', '')}"
+                walk(x, here, cell, a.get("timing_type", ttype))
+            elif "values" in x["attrs"]:
+                kind = x["type"] if not (ttype and x["type"].endswith("_constraint")) else f"{ttype}/{x['type']}"
+                nums = [float(v) for r in x["attrs"]["values"] for v in r.split(",")]
+                out[(cell, path, kind)] = nums
+        for k in ("capacitance", "rise_capacitance", "fall_capacitance", "cell_leakage_power"):
+            if k in g["attrs"] and cell:
+                out[(cell, path, k)] = [float(g["attrs"][k])]
+    walk(lib, "", None, None)
+    return out
+
+
+def kind_diffs(old_text, new_text):
+    """{table kind: (largest difference, where)} between two libraries: setup/hold/min_pulse_width
+    in ns (absolute); every other kind relative to the largest magnitude of the old table (an
+    energy near zero in one entry is measured against its table's scale); ('missing', where) for
+    a table in only one file."""
+    a, b = table_kinds(parse(old_text)), table_kinds(parse(new_text))
+    out = {}
+    for key in sorted(set(a) | set(b)):
+        cell, path, kind = key
+        k = kind.split("/")[0]
+        if key not in a or key not in b or len(a[key]) != len(b[key]):
+            out.setdefault(k, ("missing", path))
+            continue
+        if is_constraint(k):
+            d = max((abs(x - y) for x, y in zip(a[key], b[key])), default=0.0)
+        else:
+            scale = max((abs(x) for x in a[key]), default=0.0)
+            d = max((abs(y - x) / scale for x, y in zip(a[key], b[key])), default=0.0) if scale else 0.0
+        if k not in out or (out[k][0] != "missing" and d > out[k][0]):
+            out[k] = (d, path)
+    return out
+
+
+def is_constraint(kind):
+    return kind.startswith(("setup_", "hold_")) or kind == "min_pulse_width"
+
+
 # ---- (a) regeneration ---------------------------------------------------------------------------
 
 def raw_path(corner):
@@ -149,34 +195,6 @@ def regen_text(libtext, corner):
         return {"equal": True, "diffs": []}
     diffs = W.compare(libtext, new)
     return {"equal": False, "diffs": diffs[:10] or ["text differs (numbers equal)"]}
-
-
-def regen_cells(cells, corner, jobs, libtext, flop=None):
-    """Characterise `cells` again at `corner` without the cache, and of `flop` the tasks of
-    REGEN_FLOP_KINDS (its setup/hold/mpw searches, about 30 CPU minutes a corner, are taken from
-    the committed measurements); compare their cell groups with the committed text."""
-    raws, wall, ntasks, _ = C.characterise(cells, [corner], "extracted", jobs, cache=False)
-    raw = L.rounded(raws[corner])
-    names = list(cells)
-    if flop:
-        fr, fwall, fn, _ = C.characterise([flop], [corner], "extracted", jobs, cache=False, kinds=REGEN_FLOP_KINDS)
-        committed = load_raw(corner)["cells"][flop]
-        fresh = L.rounded(fr[corner])["cells"][flop]
-        raw["cells"][flop] = {k: (fresh[k] if k in REGEN_FLOP_KINDS else committed[k]) for k in committed}
-        raw["views"][flop] = fr[corner]["views"][flop]
-        wall, ntasks = wall + fwall, ntasks + fn
-        names.append(flop)
-    tmp = WORK / f"rechar_{corner}.lib"
-    W.write_lib(corner, raw, names, tmp)
-    new = tmp.read_text()
-    out = {"corner": corner, "cells": names, "tasks": ntasks, "seconds": round(wall, 1), "numbers": 0, "diffs": []}
-    out["diffs"] += [f"{c}: characterised on the {v}, not the extracted layout: run make check first"
-                     for c, v in raw["views"].items() if not v.startswith("extracted")]
-    for c in names:
-        a, b = cell_block(libtext, c), cell_block(new, c)
-        out["numbers"] += len(W._NUM.findall(a))
-        out["diffs"] += [f"{c}: {d}" for d in W.compare(a, b)][:10]
-    return out
 
 
 # ---- (b) one arc per cell from scratch ----------------------------------------------------------
@@ -491,7 +509,13 @@ def main(argv):
     ap.add_argument("--json", default="build/libcheck.json")
     ap.add_argument("--jobs", type=int, default=tech.cores())
     ap.add_argument("--summary", metavar="CORNER", help="only print the key numbers of CORNER's .lib")
+    ap.add_argument("--diff", nargs=2, metavar=("OLD", "NEW"), help="largest difference per table kind")
     a = ap.parse_args(argv)
+    if a.diff:
+        for k, (d, where) in sorted(kind_diffs(open(a.diff[0]).read(), open(a.diff[1]).read()).items()):
+            print(f"{k:20s} " + (d if isinstance(d, str) else (f"{d * 1000:8.1f} ps" if is_constraint(k) else
+                                                               f"{d:8.2%}")) + f"  {where}")
+        return 0
     os.chdir(ROOT)
     if a.summary:
         print("\n".join(summary(a.summary)))
@@ -514,7 +538,6 @@ def main(argv):
     # (a)
     t = time.time()
     res["regen_text"] = {c: regen_text(texts[c], c) for c in libs}
-    res["regen_cells"] = regen_cells(REGEN_CELLS, REGEN_CORNER, a.jobs, texts[REGEN_CORNER], REGEN_FLOP)
     res["seconds_regen"] = round(time.time() - t, 1)
     # (b)
     t = time.time()
@@ -545,8 +568,7 @@ def main(argv):
         json.dump(res, f, indent=1)
     bad_resim = [r for r in res["resim"] if not r["ok"]]
     print(f"libcheck: regeneration text {[c for c, r in res['regen_text'].items() if r['equal']]} equal; "
-          f"re-characterised {res['regen_cells']['cells']} at {REGEN_CORNER}: {res['regen_cells']['numbers']} numbers, "
-          f"{len(res['regen_cells']['diffs'])} differ; one arc per cell x corner: {len(res['resim']) - len(bad_resim)}/"
+          f"one arc per cell x corner: {len(res['resim']) - len(bad_resim)}/"
           f"{len(res['resim'])} within {RESIM_TOL:.0%}; sta read warnings {len(res['sta']['read_warnings'])}, "
           f"paths {sorted(res['sta']['paths'])}; fault detected: regen {res['fault']['regen_detects']}, "
           f"resim {res['fault']['resim_detects']}; {res['seconds']} s -> {a.json}")

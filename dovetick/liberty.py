@@ -1,14 +1,16 @@
 """Liberty (NLDM) characterisation of the cells with our own ngspice runs, one .lib per corner:
 the command line and the measurement files.
 
-    python -m dovetick.liberty [--corners tt,ss,ff] [--jobs N] [--view extracted|schematic]
-                               [--from-json] [--out DIR] [CELL ...]
+    python -m dovetick.liberty [--corners tt,ss,ff,tt_hv,ss_hv,ff_hv] [--jobs N] [--view extracted|schematic]
+                               [--from-json] [--out DIR] [--no-cache] [CELL ...]
     python -m dovetick.liberty --compare A.lib B.lib [REL]   (same text, numbers equal or
                                within relative tolerance REL)
     make lib [LIB_CELLS="dvt_fa_1 dvt_fa_2"] [LIB_JOBS=6]
 
 Output: views/lib/dovetick_tt_1p20V_27C.lib, views/lib/dovetick_ss_1p08V_125C.lib,
-views/lib/dovetick_ff_1p32V_m40C.lib (corners of dovetick/spice.py) and the measurements they
+views/lib/dovetick_ff_1p32V_m40C.lib and the kit's other three corners dovetick_tt_1p50V_25C,
+dovetick_ss_1p35V_125C, dovetick_ff_1p65V_m40C (tt_hv, ss_hv, ff_hv: the corners of
+dovetick/spice.py) and the measurements they
 are written from, views/lib/raw/<corner>.json.gz (7 significant digits; committed, the .lib is
 the source of truth and dovetick/libcheck.py proves the two agree).  Named cells are
 characterised again and merged into the committed measurements of the others; --from-json
@@ -48,13 +50,14 @@ def main(argv):
     ap = argparse.ArgumentParser(prog="python -m dovetick.liberty")
     ap.add_argument("cells", nargs="*", help="cells to characterise (default: all); the others keep "
                     "their committed measurements from views/lib/raw")
-    ap.add_argument("--corners", default="tt,ss,ff")
+    ap.add_argument("--corners", default=",".join(KIT_LIB))
     ap.add_argument("--view", default="extracted", choices=("extracted", "schematic"))
     ap.add_argument("--jobs", type=int, default=tech.cores())
     ap.add_argument("--from-json", action="store_true", help="only rewrite the .lib files from views/lib/raw")
     ap.add_argument("--out", default=None, help="folder for the .lib files (default views/lib; make writes "
                     "build/liberty from the committed measurements with --from-json)")
     ap.add_argument("--list-tasks", action="store_true", help="only print the tasks per cell and kind")
+    ap.add_argument("--no-cache", action="store_true", help="simulate every task (no build/lib/cache)")
     a = ap.parse_args(argv)
     from .build import cell_names
     os.chdir(ROOT)
@@ -83,7 +86,13 @@ def main(argv):
     RAW_DIR.mkdir(parents=True, exist_ok=True)
     raws = {c: read_raw(c) for c in corners}
     if not a.from_json:
-        new, wall, ntasks, cached = characterise(cells, corners, a.view, a.jobs)
+        new, wall, ntasks, cached, cpu = characterise(cells, corners, a.view, a.jobs, cache=not a.no_cache)
+        # the run's figures for `make libbench` (reports/libbench.md)
+        with open(RAW_DIR / f"run_{'_'.join(corners)}.json", "w") as f:
+            json.dump({"cells": len(cells), "corners": corners, "tasks": ntasks, "cached": cached,
+                       "workers": a.jobs, "cpus": tech.cores(), "wall_s": round(wall, 1),
+                       "ngspice_cpu_s": {k: round(v, 1) for k, v in sorted(cpu.items())},
+                       "ngspice_cpu_total_s": round(sum(cpu.values()), 1)}, f, indent=1)
         for c in corners:
             new_c = rounded(new[c])
             if raws[c] is None or raws[c]["grid"] != new_c["grid"]:

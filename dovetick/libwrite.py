@@ -33,8 +33,9 @@ import math
 import re
 
 from . import spice, usage
-from .characterise import (CONSTRAINT_LOAD, KIT_LIB, PULSE_FULL, PUSHOUT, RES_NS, TEMPLATES, cell_kind,
-                           functions, is_flop, when_text)
+from .characterise import (CONSTRAINT_LOAD, KIT_LIB, PULSE_FULL, PUSHOUT, TEMPLATES, cell_kind, functions,
+                           is_flop, when_text)
+from .constraint import RES_NS
 from .netlist import load_cell
 
 
@@ -46,7 +47,7 @@ def lib_name(corner):
     _, vdd, temp = spice.CORNERS[corner]
     v = f"{vdd:.2f}".replace(".", "p")
     t = f"m{-temp:g}" if temp < 0 else f"{temp:g}"
-    return f"dovetick_{corner}_{v}V_{t}C"
+    return f"dovetick_{corner.split('_')[0]}_{v}V_{t}C"     # tt_hv -> dovetick_tt_1p50V_25C
 
 
 def sdf_cond(state):

@@ -8,6 +8,16 @@
 build/sim/<name>/<corner>/, writes the kit .spiceinit beside it (one thread: write_spiceinit) and runs `ngspice -b`
 with PDK=ihp-sg13g2 (the machine sets PDK=sky130A).  Failed measures or ngspice
 errors raise SpiceError.
+
+    with Session(circuit_body, corner, name) as s:      # one ngspice process, models loaded once
+        res = s.run(["alter cl_0 = 0.01p", "tran 1p 5n", "meas tran d ..."])
+
+A Session sources the circuit (no analysis) into `ngspice -p` in build/sim/<name>/<corner>/ and
+runs command blocks one after the other (alter, tran, meas, destroy): many analyses of one small
+circuit without a process start or a model load each, and without the shared time steps of many
+instances in one deck (a transient of N instances takes every instance through the union of
+their time steps: seven loads of dvt_fa_1 in one deck cost 1.5x seven transients of one).
+Every block and its output go to session.log.
 """
 import os
 import pathlib
@@ -28,11 +38,20 @@ CORNERS = {
     "tt": ("mos_tt", 1.20, 27.0),
     "ss": ("mos_ss", 1.08, 125.0),
     "ff": ("mos_ff", 1.32, -40.0),
+    # the kit's other three Liberty corners (its cells at 1.50 V): Liberty views only
+    "tt_hv": ("mos_tt", 1.50, 25.0),
+    "ss_hv": ("mos_ss", 1.35, 125.0),
+    "ff_hv": ("mos_ff", 1.65, -40.0),
 }
+MAIN_CORNERS = ("tt", "ss", "ff")   # the product's corners: every bench and check runs at these
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+# ngspice processes started and transients run in this process (dovetick.libbench reads them)
+COUNTS = {"processes": 0, "transients": 0}
 
 
 def write_spiceinit(rundir):
@@ -96,6 +115,8 @@ def run(body, corner="tt", name="bench", title=None, timeout=600, expect=(), str
     write_spiceinit(rundir)
     cir = rundir / "bench.cir"
     cir.write_text(deck(body, corner, title or name, temp))
+    COUNTS["processes"] += 1
+    COUNTS["transients"] += 1
     proc = subprocess.run(["ngspice", "-b", cir.name], cwd=rundir, env=env(),
                           capture_output=True, text=True, timeout=timeout)
     text = proc.stdout + "\n" + proc.stderr
@@ -115,6 +136,88 @@ def run(body, corner="tt", name="bench", title=None, timeout=600, expect=(), str
     if missing:
         raise SpiceError(f"{rundir}: measure(s) missing from output: {', '.join(missing)} (see bench.log)")
     return {k: v for k, v in res.items() if k in wanted} if wanted else res
+
+
+class Session:
+    """One ngspice process in pipe mode holding one circuit (see the module docstring)."""
+
+    def __init__(self, body, corner="tt", name="session", title=None, temp=None, op_recovery=False):
+        """op_recovery: accept a block whose only complaint is a singular matrix in the operating
+        point that ngspice's gmin stepping then solved (dvt_spgff_1 at ss: its dynamic nodes float
+        in DC), as characterise.run does."""
+        self.op_recovery = op_recovery
+        if corner not in CORNERS:
+            raise SpiceError(f"unknown corner {corner!r}; have {sorted(CORNERS)}")
+        if not MOS_LIB.exists():
+            raise SpiceError(f"kit model library not found: {MOS_LIB}")
+        self.rundir = SIM_DIR / name / (corner if temp is None else f"{corner}_{temp:g}C")
+        self.rundir.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.rundir)
+        (self.rundir / "bench.cir").write_text(deck(body, corner, title or name, temp))
+        self.log = open(self.rundir / "session.log", "w")
+        # stderr into the same pipe: ngspice's errors arrive inside the block that caused them
+        self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.rundir, env=env(), text=True,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.blocks = 0
+        COUNTS["processes"] += 1
+        self._block(["source bench.cir"])
+
+    def _block(self, commands):
+        """Send commands and an end marker; the output up to the marker."""
+        self.blocks += 1
+        mark = f"@@end{self.blocks}@@"
+        text = "\n".join(commands) + f"\necho {mark}\n"
+        self.log.write(text)
+        try:
+            self.proc.stdin.write(text)
+            self.proc.stdin.flush()
+        except BrokenPipeError:
+            raise SpiceError(f"{self.rundir}: ngspice ended (see session.log)")
+        out = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                raise SpiceError(f"{self.rundir}: ngspice ended before {mark} (see session.log)")
+            if line.strip() == mark:
+                break
+            out.append(line)
+        text = "".join(out)
+        self.log.write(text)
+        errors = [l for l in text.splitlines()
+                  if (re.match(r"\s*(Error|error:|Fatal)", l) and "measure" not in l) or "fatal error" in l.lower()
+                  or "singular matrix" in l.lower() or "timestep too small" in l.lower()]
+        op_end = text.find("gmin stepping completed")
+        if self.op_recovery and op_end >= 0:
+            errors = [l for l in errors if not ("singular matrix" in l.lower() and text.find(l) < op_end)]
+        if errors:
+            raise SpiceError(f"{self.rundir}: block {self.blocks}:\n" + "\n".join(errors[:20]))
+        return text
+
+    def run(self, commands):
+        """Run a block (an analysis and its `meas` commands); {measure: value, or None if it failed}.
+        The analysis' vectors are destroyed after it."""
+        COUNTS["transients"] += 1
+        text = self._block(list(commands) + ["destroy all"])
+        res = parse_measures(text)
+        failed = {(a or b).lower() for a, b in _FAILED.findall(text)}
+        wanted = [m.group(1).lower() for c in commands for m in [re.match(r"\s*meas\w*\s+\w+\s+(\S+)", c, re.I)] if m]
+        return {n: (None if n in failed else res.get(n)) for n in wanted}
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.proc.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
 
 
 def _declared_measures(body):

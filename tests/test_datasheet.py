@@ -33,7 +33,7 @@ def test_every_cell_has_a_pdf(res):
 def test_flops_beside_kit_flop_every_corner(res):
     flops = [c for c in res["cells"] if res["facts"][c]["kind"] == "flop"]
     assert flops and KIT_FLOP in res["parts"]
-    for k in spice.CORNERS:
+    for k in spice.MAIN_CORNERS:
         for c in flops + [KIT_FLOP]:
             n = datasheet.key_numbers(res["results"][c][k])
             assert n["delay_rise_ps"] > 0 and n["delay_fall_ps"] > 0, (c, k)
@@ -49,7 +49,7 @@ def test_flops_beside_kit_flop_every_corner(res):
 def test_corners_ordered(res):
     """ss slower than tt slower than ff, for every delay of every cell (a corner mix-up shows here)."""
     for c in res["parts"]:
-        d = {k: datasheet.key_numbers(res["results"][c][k]) for k in spice.CORNERS}
+        d = {k: datasheet.key_numbers(res["results"][c][k]) for k in spice.MAIN_CORNERS}
         for key in ("delay_rise_ps", "delay_fall_ps"):
             if d["tt"].get(key) is not None:
                 assert d["ff"][key] < d["tt"][key] < d["ss"][key], (c, key, [d[k][key] for k in d])

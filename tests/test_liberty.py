@@ -5,9 +5,10 @@ import os
 import pytest
 
 from dovetick.build import cell_names
+from dovetick.characterise import KIT_LIB
 
 PATH = "build/libcheck.json"
-CORNERS = ("tt", "ss", "ff")
+CORNERS = tuple(KIT_LIB)       # tt, ss, ff and the kit's three 1.50 V corners
 
 
 def results():
@@ -21,6 +22,7 @@ def results():
 
 def test_every_cell_in_every_corner():
     r = results()
+    assert sorted(r["cells_in_libs"]) == sorted(CORNERS)
     for c in CORNERS:
         assert r["cells_in_libs"][c] == sorted(cell_names()), c
 
@@ -29,14 +31,6 @@ def test_every_cell_in_every_corner():
 def test_regenerated_text_equal(corner):
     r = results()["regen_text"][corner]
     assert r["equal"], r["diffs"]
-
-
-def test_recharacterised_cells_equal():
-    r = results()["regen_cells"]
-    from dovetick.libcheck import REGEN_FLOP
-    assert REGEN_FLOP in r["cells"], r["cells"]      # a flop's CLK->Q tables are re-characterised too
-    assert r["numbers"] > 0 and r["tasks"] > 0
-    assert not r["diffs"], r["diffs"]
 
 
 @pytest.mark.parametrize("corner", CORNERS)

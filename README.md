@@ -18,8 +18,11 @@ venv in `build/venv` from PyPI; every tool call sets `PDK=ihp-sg13g2` itself (th
 cell; Magic extraction; extracted netlists against the Verilog models at tt/ss/ff; the clock cells' DC
 levels, windows and pulse widths; the CBS_ip suite (D-to-Q against `sg13g2_dfrbp_1`, pulse window, VOL,
 clocked transistors, planted faults); drive 2 against drive 1; the datasheets (our cells and the kit's in
-the same benches); the Liberty checks (regeneration, two cells re-characterised, one arc per cell and
-corner re-simulated, OpenSTA, a planted fault); the block (ORFS place and route with the kit's cells,
+the same benches); the Liberty checks (regeneration of all six corners' text from the measurements, one arc per cell and
+corner re-simulated, OpenSTA reading all six, a planted fault) and a fixed, seeded 20 % sample of the
+library characterised again from scratch (`dovetick/librechar.py`: every number equal to the committed one
+after the writer's rounding; the whole library, 2.4 CPU hours of ngspice at three corners, does not fit
+CI's budget on two cores); the block (ORFS place and route with the kit's cells,
 kit DRC and deep LVS of the merged GDS, OpenSTA at tt/ss/ff, gate-level simulation against the RTL);
 the damaged copies (a GDS with a Metal1 space cut below M1.b, a gate's only contact removed in a GDS
 and in the sticks, two flop inputs swapped, an inner node cut, a LEF pin moved off its shape, a Liberty
@@ -32,7 +35,9 @@ Then, before pytest: ORFS's synthesis of `gcd` (its abc9 path) with the shipped 
 cells, and each again with one setting of the configuration removed, which the check must catch.
 `.ci/run` prints the list of open figures, `reports/open.md`, at the end of every run.
 
-Other targets: `make lib` characterises the Liberty afresh into `views/lib` (LIB_CELLS=, LIB_JOBS=),
+Other targets: `make lib` characterises the Liberty afresh into `views/lib` at six corners (LIB_CELLS=,
+LIB_JOBS=), `make libbench` times the characterisation against the revision before issue 11 on a subset
+(`reports/libbench.md`),
 `make block-test` runs the block alone, `make flowbench` runs the flow benchmark (below; not a test,
 about 25 min on 8 cores), `make reports` copies the generated reports over the committed ones (after
 `make test`).
@@ -82,7 +87,7 @@ kit-only, kit + Dovetick as shipped, and with the adder map on, same seed and pe
 |---|---|---|
 | `views/dovetick.v` | behavioural Verilog with specify blocks (Icarus: with the kit's `sg13g2_udp.v`, `sg13g2_stdcell.v`) | hand-written |
 | `views/lef/dovetick.lef`, `views/lef/<cell>.lef` | LEF abstracts from the compiled GDS | `python -m dovetick.lef` (`make` writes `build/lef`) |
-| `views/lib/dovetick_{tt_1p20V_27C,ss_1p08V_125C,ff_1p32V_m40C}.lib` | Liberty from our ngspice runs on the extracted cells; every flop `dont_use` | `make lib` (`make` writes `build/liberty` from the measurements) |
+| `views/lib/dovetick_{tt_1p20V_27C,ss_1p08V_125C,ff_1p32V_m40C}.lib`, and at the kit's 1.50 V corners `dovetick_{tt_1p50V_25C,ss_1p35V_125C,ff_1p65V_m40C}.lib` | Liberty from our ngspice runs on the extracted cells; every flop `dont_use` | `make lib` (`make` writes `build/liberty` from the measurements) |
 | `views/lib/raw/<corner>.json.gz` | the measurements the .lib files are written from | `make lib` |
 | `reports/cells.md`, `reports/cbsip.md`, `reports/block.md`, `reports/damage.md`, `docs/datasheets.md` | cell table (and the XOR against every kit cell of the same width), CBS_ip suite, the block, the damaged copies, datasheet key numbers | `make test` into `build/`, then `make reports` |
 | `views/orfs/dovetick.mk`, `views/orfs/dovetick_adders.v` | the drop-in ORFS configuration and its adder map | hand-written (tests/test_orfs.py holds its dont_use list equal to the Liberty's) |
@@ -119,7 +124,7 @@ Each cell has a folder `cells/<cell>/` with
 | `dovetick/lef.py`, `lefcheck.py` | LEF from the compiled GDS; an independent check of a LEF against its GDS |
 | `dovetick/damage.py` | damaged copies of the views and the checks that must catch them |
 | `dovetick/kitxor.py` | XOR of every cell against every kit cell of the same width (no copies) |
-| `dovetick/liberty.py`, `characterise.py`, `libwrite.py`, `libcheck.py`, `libbench.py` | Liberty: command line and measurement files; characterisation (ngspice); writer; its checks (regeneration, re-simulation, OpenSTA, planted fault); CPU against an older revision |
+| `dovetick/liberty.py`, `characterise.py`, `constraint.py`, `libwrite.py`, `libcheck.py`, `librechar.py`, `libbench.py` | Liberty: command line and measurement files; characterisation (ngspice sessions); the setup/hold/min_pulse_width search; writer; its checks (regeneration, re-simulation, OpenSTA, planted fault); the seeded sample characterised again in CI; speed against an older revision |
 | `dovetick/orfs.py`, `signoff.py` | running an ORFS flow and reading its results; sign-off of a routed block (kit DRC, deep LVS, OpenSTA, gate-level simulation) |
 | `dovetick/block.py`, `blockreport.py`, `pinaccess.py` | the block: views, flow, sign-off, both clock edges in STA; its report; pin access at our cells (audit, router findings) |
 | `dovetick/flowbench.py` | the flow benchmark (kit only against kit + Dovetick) and the CI synthesis check of the drop-in config |

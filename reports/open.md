@@ -19,3 +19,5 @@ decision in its issue).
 | gcd, kit + Dovetick with the adder map on: ss worst setup slack against kit only | -156 ps | >= -20 ps | 9 | reports/flowbench.md |
 | arith, kit + Dovetick with the adder map on: tt power against kit only | 1.003x | <= 1.00x | 9 | reports/flowbench.md |
 | arith, kit + Dovetick with the adder map on: ss worst setup slack against kit only | -528 ps | >= -20 ps (issue 12: meets timing at ss) | 12 | reports/flowbench.md |
+| `make lib`: 16 cells at tt/ss/ff from scratch, wall on 8 cores | 18.3 min (1099 s wall, ngspice CPU 8698 s) | <= 10 min | 11 | reports/libbench.md |
+| CLK max_transition at the kit's 1.50 V corners (the CLK slews with a setup/hold/min_pulse_width at every point): dvt_cbsip_1 and dvt_cbsip_2 at ff_hv; dvt_spgff_1 at tt_hv / ss_hv / ff_hv | 1.263 ns; 0.0186 / 0.51636 / 0.0186 ns | the kit grid, 2.5074 ns | 11 | views/lib/dovetick_ff_1p65V_m40C.lib |
