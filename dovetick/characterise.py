@@ -284,15 +284,20 @@ def ns(t):
     return f"{t:.6f}n"
 
 
-def pwl(points):
-    """points [(t_ns, V)] -> PWL(...) text; drops repeats in time."""
+def pwl_pairs(points):
+    """points [(t_ns, V)] -> 't v t v ...' with strictly increasing times (a repeat moves 1e-6 ns on)."""
     pts, last = [], None
     for t, v in points:
         if last is not None and t <= last + 1e-7:
             t = last + 1e-6
         pts.append(f"{ns(t)} {v:.6g}")
         last = t
-    return "PWL(" + " ".join(pts) + ")"
+    return " ".join(pts)
+
+
+def pwl(points):
+    """points [(t_ns, V)] -> PWL(...) text."""
+    return f"PWL({pwl_pairs(points)})"
 
 
 def ramp_points(points, t50, full, a, b):

@@ -28,7 +28,8 @@ can be searched again alone (dovetick.libcheck does) and gives the same value.
 """
 from . import spice
 from .characterise import (CONSTRAINT_LOAD, CONSTRAINT_OPTIONS, CONSTRAINT_TMAX_NS, INIT_FULL, INIT_SETTLE,
-                           MPW_D_FULL, PUSHOUT, Q_SETTLE, flop_period, instance, ns, ports, ramp_points)
+                           MPW_D_FULL, PUSHOUT, Q_SETTLE, flop_period, instance, ns, ports, pwl_pairs,
+                           ramp_points)
 
 RES_NS = 0.003             # the value is the passing end of a bracket at most 3 ps wide
 STEP_SEEDED = 0.02         # first step from a seed (ns), doubling while the side does not change
@@ -40,17 +41,6 @@ VERIFY_STEP = 0.2          # ns: the walk above a found boundary until a value p
 
 class CaptureError(RuntimeError):
     """The reference (D half a phase before the edge) did not capture."""
-
-
-def _pairs(points):
-    """[(t_ns, V)] -> 't v t v ...' with strictly increasing times (as characterise.pwl)."""
-    out, last = [], None
-    for t, v in points:
-        if last is not None and t <= last + 1e-7:
-            t = last + 1e-6
-        out.append(f"{ns(t)} {v:.6g}")
-        last = t
-    return " ".join(out)
 
 
 class Point:
@@ -96,7 +86,7 @@ class Point:
             t_vi = self.t_edge - half - d_full / 2
         plist = ports(view, cell_name)
         self.body = "\n".join([f".include {view}", instance(cell_name, plist, 0), f"vdd_0 vdd_0 0 {vdd}",
-                               f"vclk_0 clk_0 0 PWL({_pairs(clk)})", f"vd_0 d_0 0 PWL({_pairs(dat)})",
+                               f"vclk_0 clk_0 0 PWL({pwl_pairs(clk)})", f"vd_0 d_0 0 PWL({pwl_pairs(dat)})",
                                f"cl_0 q_0 0 {CONSTRAINT_LOAD}p", CONSTRAINT_OPTIONS])
         tmax = CONSTRAINT_TMAX_NS
         self.commands = [f"tran {ns(tmax)} {ns(self.stop + 2 * tmax)} 0 {ns(tmax)}",
@@ -146,7 +136,7 @@ class Search:
         if self.sims > MAX_SIMS:
             raise RuntimeError(f"{self.name} {self.p.corner}: no {RES_NS * 1000:g} ps bracket after {MAX_SIMS} "
                                f"transients: {sorted(self.tested.items())}")
-        alter = f"alter @{self.p.source}[pwl] = [ {_pairs(self.p.points_for(x))} ]"
+        alter = f"alter @{self.p.source}[pwl] = [ {pwl_pairs(self.p.points_for(x))} ]"
         r = self.session.run([alter] + self.p.commands)
         vdd, cap = self.p.vdd, self.p.cap
         if r["vi"] is None or abs(r["vi"] - (1 - cap) * vdd) > 0.1 * vdd:
