@@ -4,6 +4,9 @@ not a test; `make libbench` writes reports/libbench.md).
     python -m dovetick.libbench [--rev dd4e6e1] [--flop dvt_cbsip_1] [--comb dvt_fa_1] [--corner tt]
                                 [--jobs N] [--out build/libbench.md]
 
+Then the accuracy of both revisions' committed measurements against a reference simulation
+(accuracy()): dvt_inv_1 at ss and dvt_fa_1 at tt, the first arc, every transition and load.
+
 The subset: of the flop the setup_rising and hold_rising tables for D rise (16 points each), the
 min_pulse_width rise table (4 points) and the seven CLK->Q tasks; of the combinational cell every
 arc at input transitions 0, 3 and 6.  Both revisions run the same tasks in one process pool, the
@@ -107,6 +110,55 @@ def _diff(kind, a, b):
     return worst
 
 
+REFERENCE = (".options reltol=1e-7 trtol=1", 0.005)   # the accuracy reference: TRAN_OPTIONS, TMAX_NS
+
+
+def _reference_job(args):
+    cell, corner, view, arc, si, g = args
+    new.TRAN_OPTIONS, new.TMAX_NS = REFERENCE
+    o, i, st, sense = arc
+    return new.comb_task(cell, corner, view, o, i, st, sense, si, g)
+
+
+def accuracy(rev, cases, jobs):
+    """Report lines: the committed measurements of revision `rev` and of the working tree against a
+    reference simulation (REFERENCE: reltol 1e-7, 5 ps maximum step, one instance per transient) of
+    the first arc of each (cell, corner) in `cases`, all seven input transitions; per quantity the
+    largest difference relative to the largest magnitude of that quantity in the reference row."""
+    import gzip
+    L = ["## Accuracy against a reference simulation", "",
+         f"The first arc of each cell, every input transition and load, simulated with {REFERENCE[0]} and a "
+         f"{REFERENCE[1] * 1000:g} ps maximum step; the committed measurements of {rev} (old) and of the working "
+         "tree (new) against it: the largest difference per quantity, relative to the largest magnitude of that "
+         "quantity in its row (energies change sign and pass through zero).", "",
+         "| cell | corner | arc | quantity | old | new |", "|---|---|---|---|---|---|"]
+    names = {"d": "delay", "t": "transition", "e": "internal energy", "c": "input charge"}
+    for cell, corner in cases:
+        old = json.loads(gzip.decompress(subprocess.run(["git", "show", f"{rev}:views/lib/raw/{corner}.json.gz"],
+                                                        cwd=ROOT, capture_output=True, check=True).stdout))
+        with gzip.open(ROOT / f"views/lib/raw/{corner}.json.gz", "rt") as f:
+            cur = json.load(f)
+        g = new.kit_grid(corner)
+        view = new.resolve_views([cell], "extracted")[cell][0]
+        arc = new.arcs(load_cell(str(ROOT / "cells" / cell)))[0]
+        key = "|".join(str(x) for x in (arc[0], arc[1], new.when_text(arc[2]), arc[3]))
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            refs = list(pool.map(_reference_job, [(cell, corner, view, arc, si, g) for si in range(7)]))
+        for q in ("d", "t", "e", "c"):
+            worst = {}
+            for which, raw in (("old", old), ("new", cur)):
+                w = 0.0
+                for si, ref in enumerate(refs):
+                    got = raw["cells"][cell]["comb"][f"{key}|{si}"][q]
+                    for rrow, grow in zip(ref[q], got):
+                        scale = max(abs(x) for x in rrow)
+                        w = max(w, max(abs(a - b) for a, b in zip(grow, rrow)) / scale)
+                worst[which] = w
+            L.append(f"| {cell} | {corner} | {arc[1]}->{arc[0]} {new.when_text(arc[2])} | {names[q]} | "
+                     f"{worst['old']:.2%} | {worst['new']:.2%} |")
+    return L + [""]
+
+
 def main(argv):
     ap = argparse.ArgumentParser(prog="python -m dovetick.libbench")
     ap.add_argument("--rev", default="dd4e6e1", help="the older revision (default: before issue 11)")
@@ -162,6 +214,7 @@ def main(argv):
                   f"{r['workers']} workers on {r['cpus']} CPUs: {r['wall_s']:.0f} s wall, ngspice CPU "
                   f"{r['ngspice_cpu_total_s']:.0f} s (" + ", ".join(f"{k} {v:.0f}" for k, v in r["ngspice_cpu_s"].items())
                   + ").", ""]
+    L += accuracy(a.rev, [("dvt_inv_1", "ss"), ("dvt_fa_1", "tt")], a.jobs)
     text = "\n".join(L)
     os.makedirs(os.path.dirname(a.out) or ".", exist_ok=True)
     with open(a.out, "w") as f:
