@@ -39,6 +39,7 @@ import time
 from collections import Counter
 from pathlib import Path
 
+from . import libwrite as W
 from . import orfs, pinaccess, signoff, verify
 from .blockreport import write_report
 from .orfs import BUILD, FlowError, KIT_LIB, OUR_LEF, Paths, ROOT, run
@@ -88,7 +89,7 @@ def check_views():
     for corner in CORNERS:
         libs = our_libs(corner)
         if len(libs) != 1:
-            problems.append(f"corner {corner}: {len(libs)} files {LIB_DIR}/dovetick_{corner}_*.lib")
+            problems.append(f"corner {corner}: no {W.lib_name(corner)}.lib in {LIB_DIR}")
             continue
         cells = orfs.liberty_cells(libs[0])
         info[corner] = libs[0]

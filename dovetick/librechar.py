@@ -9,7 +9,9 @@ per cell, corner and task kind, ceil(fraction x n) of its n tasks (combinational
 CLK->Q tasks are one input transition of an arc with its seven loads: a row of every table of
 that arc), and of every setup, hold and min_pulse_width table ceil(fraction x its points)
 points, each searched again alone with the seed its committed neighbours give (a point's search
-depends only on that seed: dovetick/constraint.py); the leakage task of every cell and corner.
+depends only on that seed: dovetick/constraint.py; the check that the clock works at the point's CLK
+transition is run again where the committed point has no value); the leakage task of every cell and
+corner.
 Every number of a sampled result must equal the committed measurement after the writer's
 rounding (4 significant digits; libwrite.num); the count of numbers equal to all 7 committed
 digits is reported too.  tests/test_liberty.py asserts on the JSON.
@@ -80,7 +82,11 @@ def run_job(item):
             order = [(0, b) for b in range(n)] if kind == "mpw" else [(a, b) for a in range(n) for b in range(n)]
             # the points solved before this one in its table, as constraint_table_task had them
             before = {f"{a}|{b}": table[raw_key(kind, ce, dd, a, b)] for a, b in order[:order.index((di, ci))]}
-            res = constraint.table_point(name, corner, view, kind, ce, dd, g, di, ci, before, {})
+            # a committed value means clock_works said True for this CLK transition: only a point
+            # without a value has to show again that the flop does not work there
+            mine = table[raw_key(kind, ce, dd, di, ci)]
+            works = {ci: True} if mine.get("value") is not None else {}
+            res = constraint.table_point(name, corner, view, kind, ce, dd, g, di, ci, before, works)
         else:
             res = getattr(C, fname)(*args)
         return {"label": label, "corner": corner, "cell": name, "kind": kind, "key": list(map(str, key)),

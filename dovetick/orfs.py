@@ -57,7 +57,11 @@ def run(cmd, log, cwd=None, timeout=7200, check=True):
 
 
 def our_libs(corner, lib_dir=OUR_LIB_DIR):
-    return sorted(Path(lib_dir).glob(f"dovetick_{corner}_*.lib"))
+    """Our .lib of `corner` in lib_dir ([] if missing): the exact name, since dovetick_tt_*.lib also
+    matches the kit's 1.50 V typical corner."""
+    from .libwrite import lib_name
+    path = Path(lib_dir) / f"{lib_name(corner)}.lib"
+    return [path] if path.exists() else []
 
 
 def liberty_cells(path):
