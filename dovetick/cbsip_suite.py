@@ -16,7 +16,7 @@ import os
 import sys
 import time
 
-from . import cbsip, dtoq, function
+from . import cbsip, dtoq, function, spice
 from .damage import compiled_sticks, swap_labels
 from .extract import extract
 from .netlist import clocked_transistors, load_cell
@@ -25,7 +25,7 @@ from .verify import lvs
 CELL = "dvt_cbsip_1"
 STICKS = f"cells/{CELL}/{CELL}.sticks"
 FAULT_DIR = "build/fault"
-CORNERS = ["tt", "ss", "ff"]
+CORNERS = list(spice.MAIN_CORNERS)
 PAPER_CLOCKED = {"SPGFF": 16, "DECPFF": 21}
 
 

@@ -56,7 +56,6 @@ the kit's model files, .spiceinit and OSDI modules, dovetick/spice.py): a rerun 
 or a change of one cell simulates only what changed.
 """
 import json
-import math
 import os
 import pathlib
 import re
@@ -80,8 +79,9 @@ PUSHOUT = 1.10             # setup/hold/mpw criterion: CLK->Q at most 10 % over 
 CONSTRAINT_LOAD = 0.0234   # pF on Q for setup/hold/mpw (grid load index 1)
 INIT_FULL = 0.0186 / 0.6   # the init CLK edge of a constraint run: the grid's fastest transition
 INIT_SETTLE = 1.0          # ns from the init edge to the first D event (Q is checked there)
-Q_SETTLE = {"tt": 1.0, "ff": 1.0, "ss": 2.0, "tt_hv": 1.0, "ff_hv": 1.0, "ss_hv": 2.0}   # ns after the last tested event to the end of a
-                           # constraint run (each run checks it exceeds 1.1 x CLK->Q + 0.5 ns)
+Q_SETTLE = {"tt": 1.0, "ff": 1.0, "ss": 2.0}   # ns after the last tested event to the end of a
+                           # constraint run, by process (tt_hv: tt); each run checks it exceeds
+                           # 1.1 x CLK->Q + 0.5 ns
 MPW_D_FULL = 0.1 / 0.6     # D ramp of the min_pulse_width runs
 # Time step: ngspice's own local-error control with tight tolerances instead of a tiny fixed
 # maximum step, and Gear integration.  Measured on one-instance runs (run_loads) against reltol 1e-7
@@ -326,43 +326,23 @@ LEAK_WIN = 0.5   # ns: the supply current at the end of a window (leakage): INTE
 
 
 def run(body, corner, name):
-    """spice.run; measures named l<..> or dl<..> (INTEG over LEAK_WIN) become average currents.
-    A run whose only complaint is a singular matrix in the operating point that ngspice's gmin
-    stepping then solved (dvt_spgff_1 at ss: its dynamic nodes float in DC) is accepted."""
-    try:
-        res = spice.run(body, corner=corner, name=name, strict=False)
-    except spice.SpiceError as e:
-        res = _recovered_op(e, body, corner, name)
-    for k, v in res.items():
-        if v is not None and re.match(r"d?l\d", k):
-            res[k] = v / (LEAK_WIN * 1e-9)
-    return res
+    """spice.run (failed measures come back as None; a singular matrix in the operating point that
+    gmin stepping solved is accepted); measures named l<..> or dl<..> (INTEG over LEAK_WIN) become
+    average currents."""
+    return _leak_currents(spice.run(body, corner=corner, name=name, strict=False, op_recovery=True))
 
 
-def _recovered_op(err, body, corner, name):
-    log = (spice.SIM_DIR / name / corner / "bench.log").read_text()
-    bad = [l for l in log.splitlines()
-           if (re.match(r"\s*(Error|error:|Fatal)", l) and "measure" not in l) or "fatal error" in l.lower()
-           or "singular matrix" in l.lower() or "timestep too small" in l.lower()]
-    op_end = log.find("gmin stepping completed")
-    if (not bad or "rc=0" not in str(err) or op_end < 0
-            or any("singular matrix" not in l.lower() or log.find(l) > op_end for l in bad)):
-        raise err
-    res = spice.parse_measures(log)
-    res.update({n.lower(): None for a, b in spice._FAILED.findall(log) for n in [a or b]})
-    wanted = spice._declared_measures(body)
-    missing = [n for n in wanted if n not in res]
-    if missing:
-        raise spice.SpiceError(f"{name}: measure(s) missing from output: {', '.join(missing)}")
-    return {k: res[k] for k in wanted}
+def _leak_currents(res):
+    """Measures named l<..> or dl<..> (INTEG over LEAK_WIN) as average currents."""
+    return {k: (v / (LEAK_WIN * 1e-9) if v is not None and re.match(r"d?l\d", k) else v) for k, v in res.items()}
 
 
 def run_loads(lines, meas, loads, corner, name, stop):
     """One instance (number 0, its load the capacitor cl_0) run once per load in one ngspice
     session: {measure_k: value} as if load k were instance k (the measure names of instance 0
-    end in _0).  Measures named l<..> or dl<..> (INTEG over LEAK_WIN) become average currents, as
-    in run().  (One transient of seven instances takes every instance through the union of their
-    time steps: 1.5x the CPU of seven transients of one.)"""
+    end in _0), the leakage measures as average currents (_leak_currents), as in run().  (One
+    transient of seven instances takes every instance through the union of their time steps:
+    1.5x the CPU of seven transients of one.)"""
     tmax = TMAX_NS
     cmds = [f"tran {ns(tmax)} {ns(stop + 2 * tmax)} 0 {ns(tmax)}"] + [m[1:] for m in meas]
     out = {}
@@ -370,10 +350,7 @@ def run_loads(lines, meas, loads, corner, name, stop):
         for k, load in enumerate(loads):
             for n, v in s.run([f"alter cl_0 = {load}p"] + cmds).items():
                 out[n[:-2] + f"_{k}"] = v
-    for k, v in out.items():
-        if v is not None and re.match(r"d?l\d", k):
-            out[k] = v / (LEAK_WIN * 1e-9)
-    return out
+    return _leak_currents(out)
 
 
 # ---- combinational -------------------------------------------------------------------------------

@@ -53,7 +53,7 @@ class Point:
         half = flop_period(max(d_full, c_full)) / 2          # the reference's distance from the edge
         self.half = half
         tA = 0.1 + INIT_FULL / 2
-        settle = Q_SETTLE[corner]
+        settle = Q_SETTLE[corner.split("_")[0]]
         h = vdd / 2
         self.d_full, self.c_full = d_full, c_full
         if kind == "mpw":

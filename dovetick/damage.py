@@ -259,15 +259,12 @@ def check_lef(lef, gds, cell):
 
 
 def check_regen(lib_path, raw, corner):
-    """The .lib against the writer's output from the measurements `raw`."""
-    from . import libwrite as W
-    tmp = lib_path + ".regen"
-    W.write_lib(corner, raw, raw["order"], Path(tmp))
-    a, b = open(lib_path).read(), open(tmp).read()
-    if a == b:
+    """The .lib against the writer's output from the measurements `raw` (libcheck's check (a))."""
+    from .libcheck import regen_text
+    r = regen_text(open(lib_path).read(), corner, raw, lib_path + ".regen")
+    if r["equal"]:
         return False, "the .lib equals its regeneration from the measurements"
-    diffs = W.compare(a, b)
-    return True, f"the .lib differs from its regeneration: {(diffs or ['text differs'])[0]}"
+    return True, f"the .lib differs from its regeneration: {r['diffs'][0]}"
 
 
 def check_resim(lib_path, cell, corner, point, d):

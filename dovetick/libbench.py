@@ -30,6 +30,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 from . import characterise as new
 from . import constraint, spice, tech
+from .libcheck import load_raw
 from .netlist import load_cell
 
 ROOT = spice.ROOT
@@ -136,8 +137,7 @@ def accuracy(rev, cases, jobs):
     for cell, corner in cases:
         old = json.loads(gzip.decompress(subprocess.run(["git", "show", f"{rev}:views/lib/raw/{corner}.json.gz"],
                                                         cwd=ROOT, capture_output=True, check=True).stdout))
-        with gzip.open(ROOT / f"views/lib/raw/{corner}.json.gz", "rt") as f:
-            cur = json.load(f)
+        cur = load_raw(corner)
         g = new.kit_grid(corner)
         view = new.resolve_views([cell], "extracted")[cell][0]
         arc = new.arcs(load_cell(str(ROOT / "cells" / cell)))[0]

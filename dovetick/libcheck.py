@@ -20,15 +20,13 @@
 The verdicts go to the JSON file (tests/test_liberty.py asserts on it); the exit code is 0.
 """
 import argparse
-import gzip
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
-import tempfile
 import time
+from pathlib import Path
 
 from . import characterise as C
 from . import liberty as L
@@ -169,13 +167,12 @@ def is_constraint(kind):
 
 # ---- (a) regeneration ---------------------------------------------------------------------------
 
-def raw_path(corner):
-    return RAW_COMMITTED / f"{corner}.json.gz"
-
-
 def load_raw(corner):
-    with gzip.open(raw_path(corner), "rt") as f:
-        return json.load(f)
+    """The committed measurements of `corner` (views/lib/raw/<corner>.json.gz)."""
+    raw = L.read_raw(corner)
+    if raw is None:
+        raise FileNotFoundError(f"{RAW_COMMITTED / (corner + '.json.gz')}: no measurements")
+    return raw
 
 
 def cell_block(text, cell):
@@ -185,10 +182,11 @@ def cell_block(text, cell):
     return m.group(0)
 
 
-def regen_text(libtext, corner):
-    """The committed .lib text against the writer's output from the committed raw data."""
-    raw = load_raw(corner)
-    tmp = WORK / f"regen_{corner}.lib"
+def regen_text(libtext, corner, raw=None, tmp=None):
+    """A .lib text (the committed one) against the writer's output from the measurements `raw`
+    (default: the committed ones), written to `tmp` (default build/libcheck/regen_<corner>.lib)."""
+    raw = raw or load_raw(corner)
+    tmp = Path(tmp) if tmp else WORK / f"regen_{corner}.lib"
     W.write_lib(corner, raw, [n for n in raw["order"]], tmp)
     new = tmp.read_text()
     if new == libtext:

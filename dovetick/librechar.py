@@ -17,7 +17,7 @@ rounding (4 significant digits; libwrite.num); the count of numbers equal to all
 digits is reported too.  tests/test_liberty.py asserts on the JSON.
 """
 import argparse
-import gzip
+import functools
 import json
 import math
 import os
@@ -27,7 +27,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 
 from . import characterise as C
-from . import constraint, spice, tech
+from . import constraint, libcheck, spice, tech
 from .libwrite import num
 
 ROOT = spice.ROOT
@@ -36,9 +36,11 @@ FRACTION = 0.2
 TABLE_KINDS = ("setup", "hold", "mpw")
 
 
+@functools.lru_cache(maxsize=None)
 def committed(corner):
-    with gzip.open(ROOT / f"views/lib/raw/{corner}.json.gz", "rt") as f:
-        return json.load(f)
+    """The committed measurements of `corner` (read once per process: every sampled point needs its
+    table)."""
+    return libcheck.load_raw(corner)
 
 
 def sample(cells, corners, fraction, views):
@@ -141,7 +143,7 @@ def compare(new, old, path=""):
                 eq7 += x == b
             else:
                 diffs.append(f"{p}: {x} vs committed {b}")
-        elif a != b and not (p.endswith("/ref_clkq")):
+        elif a != b:
             diffs.append(f"{p}: {a!r} vs committed {b!r}")
     walk(new, old, path)
     return n, eq4, eq7, diffs

@@ -11,6 +11,8 @@ import time
 from collections import Counter, defaultdict
 from pathlib import Path
 
+from .spice import MAIN_CORNERS
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 PLATFORM = "ihp-sg13g2"
@@ -28,7 +30,7 @@ OUR_CDL = BUILD / "library/dovetick.cdl"      # every cell of ours (dovetick/bui
 OUR_LIB_DIR = ROOT / "views/lib"
 DROP_IN = ROOT / "views/orfs/dovetick.mk"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-CORNERS = ("tt", "ss", "ff")
+CORNERS = MAIN_CORNERS
 
 
 class FlowError(RuntimeError):

@@ -103,9 +103,8 @@ def parse_measures(text):
     return out
 
 
-def run(body, corner="tt", name="bench", title=None, timeout=600, expect=(), strict=True, temp=None):
-    """Write, run, parse.  `expect`: measure names that must be present (all in the deck by default).
-    strict=False: a failed measure comes back as None instead of raising (ngspice errors still raise)."""
+def _rundir(body, corner, name, title, temp):
+    """build/sim/<name>/<corner>[_<temp>C]/ with bench.cir (the deck) and the kit's .spiceinit."""
     if corner not in CORNERS:
         raise SpiceError(f"unknown corner {corner!r}; have {sorted(CORNERS)}")
     if not MOS_LIB.exists():
@@ -113,20 +112,39 @@ def run(body, corner="tt", name="bench", title=None, timeout=600, expect=(), str
     rundir = SIM_DIR / name / (corner if temp is None else f"{corner}_{temp:g}C")
     rundir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(rundir)
-    cir = rundir / "bench.cir"
-    cir.write_text(deck(body, corner, title or name, temp))
+    (rundir / "bench.cir").write_text(deck(body, corner, title or name, temp))
+    return rundir
+
+
+def _errors(text, op_recovery):
+    """ngspice's error lines in its output.  op_recovery: a singular matrix in the operating point
+    that ngspice's gmin stepping then solved (dvt_spgff_1 at ss: its dynamic nodes float in DC) is
+    not an error."""
+    errors = [l for l in text.splitlines()
+              if (re.match(r"\s*(Error|error:|Fatal)", l) and "measure" not in l) or "fatal error" in l.lower()
+              or "singular matrix" in l.lower() or "timestep too small" in l.lower()]
+    op_end = text.find("gmin stepping completed")
+    if op_recovery and op_end >= 0:
+        errors = [l for l in errors if not ("singular matrix" in l.lower() and text.find(l) < op_end)]
+    return errors
+
+
+def run(body, corner="tt", name="bench", title=None, timeout=600, expect=(), strict=True, temp=None,
+        op_recovery=False):
+    """Write, run, parse.  `expect`: measure names that must be present (all in the deck by default).
+    strict=False: a failed measure comes back as None instead of raising (ngspice errors still raise).
+    op_recovery: see _errors."""
+    rundir = _rundir(body, corner, name, title, temp)
     COUNTS["processes"] += 1
     COUNTS["transients"] += 1
-    proc = subprocess.run(["ngspice", "-b", cir.name], cwd=rundir, env=env(),
+    proc = subprocess.run(["ngspice", "-b", "bench.cir"], cwd=rundir, env=env(),
                           capture_output=True, text=True, timeout=timeout)
     text = proc.stdout + "\n" + proc.stderr
     (rundir / "bench.log").write_text(text)
     failed = [a or b for a, b in _FAILED.findall(text)]
     if failed and strict:
         raise SpiceError(f"{rundir}: measure(s) failed (out of interval): {', '.join(failed)}")
-    errors = [l for l in text.splitlines()
-              if (re.match(r"\s*(Error|error:|Fatal)", l) and "measure" not in l) or "fatal error" in l.lower()
-              or "singular matrix" in l.lower() or "timestep too small" in l.lower()]
+    errors = _errors(text, op_recovery)
     if proc.returncode != 0 or errors:
         raise SpiceError(f"{rundir}: ngspice rc={proc.returncode}:\n" + "\n".join(errors[:20] or text.splitlines()[-20:]))
     res = parse_measures(text)
@@ -142,18 +160,9 @@ class Session:
     """One ngspice process in pipe mode holding one circuit (see the module docstring)."""
 
     def __init__(self, body, corner="tt", name="session", title=None, temp=None, op_recovery=False):
-        """op_recovery: accept a block whose only complaint is a singular matrix in the operating
-        point that ngspice's gmin stepping then solved (dvt_spgff_1 at ss: its dynamic nodes float
-        in DC), as characterise.run does."""
+        """op_recovery: see _errors."""
         self.op_recovery = op_recovery
-        if corner not in CORNERS:
-            raise SpiceError(f"unknown corner {corner!r}; have {sorted(CORNERS)}")
-        if not MOS_LIB.exists():
-            raise SpiceError(f"kit model library not found: {MOS_LIB}")
-        self.rundir = SIM_DIR / name / (corner if temp is None else f"{corner}_{temp:g}C")
-        self.rundir.mkdir(parents=True, exist_ok=True)
-        write_spiceinit(self.rundir)
-        (self.rundir / "bench.cir").write_text(deck(body, corner, title or name, temp))
+        self.rundir = _rundir(body, corner, name, title, temp)
         self.log = open(self.rundir / "session.log", "w")
         # stderr into the same pipe: ngspice's errors arrive inside the block that caused them
         self.proc = subprocess.Popen(["ngspice", "-p"], cwd=self.rundir, env=env(), text=True,
@@ -183,12 +192,7 @@ class Session:
             out.append(line)
         text = "".join(out)
         self.log.write(text)
-        errors = [l for l in text.splitlines()
-                  if (re.match(r"\s*(Error|error:|Fatal)", l) and "measure" not in l) or "fatal error" in l.lower()
-                  or "singular matrix" in l.lower() or "timestep too small" in l.lower()]
-        op_end = text.find("gmin stepping completed")
-        if self.op_recovery and op_end >= 0:
-            errors = [l for l in errors if not ("singular matrix" in l.lower() and text.find(l) < op_end)]
+        errors = _errors(text, self.op_recovery)
         if errors:
             raise SpiceError(f"{self.rundir}: block {self.blocks}:\n" + "\n".join(errors[:20]))
         return text
