@@ -10,8 +10,9 @@ exits 1 on a failure.
 Conventions, the same for every cell, ours (extracted netlist build/extract/<cell>/<cell>.spice, or
 --schematic build/spice) and the kit's (its schematic SPICE netlist, libs.ref/sg13g2_stdcell/spice,
 no wiring parasitics):
-  * inputs: ideal PWL sources with RAMP (50 ps) 0-100 % ramps; their 50 % point is the reference
-    time of every delay; delays end at the output's 50 % crossing;
+  * inputs: ideal PWL sources with RAMP (50 ps) 0-100 % ramps (comb_bench takes ramp=: dovetick/versus.py
+    uses 0.1 ns 20-80 %); their 50 % point is the reference time of every delay; delays end at the
+    output's 50 % crossing;
   * load: every measured output drives LOAD_INV (4) kit sg13g2_inv_1 through a 0 V ammeter, so the
     charge the load takes is measured in every run (check `load`);
   * supply: the cell under test sits on its own source `vdut_<tag>` at the corner's VDD, loads and
@@ -247,13 +248,14 @@ def instance(p, tag, nets, fault=None, supply=True, load_cap=None):
     return lines, net
 
 
-def pwl(node, levels, name=None):
+def pwl(node, levels, name=None, ramp=None):
     """Ideal source on `node` from [(t_mid_ns, level 0/1)]: the first is the start level, each next
-    one a ramp of RAMP centred on t_mid.  Consecutive equal levels make no ramp."""
+    one a ramp of `ramp` (default RAMP) centred on t_mid.  Consecutive equal levels make no ramp."""
+    ramp = RAMP if ramp is None else ramp
     pts, cur = [f"0 {{vdd*{levels[0][1]}}}"], levels[0][1]
     for t, v in levels[1:]:
         if v != cur:
-            pts.append(f"{t - RAMP / 2:.4f}n {{vdd*{cur}}} {t + RAMP / 2:.4f}n {{vdd*{v}}}")
+            pts.append(f"{t - ramp / 2:.4f}n {{vdd*{cur}}} {t + ramp / 2:.4f}n {{vdd*{v}}}")
             cur = v
     return f"v{name or node} {node} 0 pwl({' '.join(pts)})"
 
@@ -286,7 +288,9 @@ def comb_arcs(p):
 SLOT = 5.0   # ns per arc: other inputs set at +0.2, the input rises at +1 ns and falls at +3 ns
 
 
-def comb_deck(p, fault=None):
+def comb_deck(p, fault=None, ramp=None):
+    """ramp: 0-100 % input ramp (ns), default RAMP."""
+    ramp = RAMP if ramp is None else ramp
     arcs = comb_arcs(p)
     lines, net = instance(p, "d", {}, fault)
     levels = {q: [(0.0, 0)] for q in p.inputs}
@@ -299,7 +303,7 @@ def comb_deck(p, fault=None):
         for e, (t, lvl) in enumerate(((t0 + 1.0, 1), (t0 + 3.0, 0))):
             tag = f"{k}_{e}"
             meas.append(f".meas tran e_{tag} integ i(vdut_d) from={t - 0.1:.4f}n to={t + 1.9:.4f}n")
-            meas.append(f".meas tran qi_{tag} integ i(v{inp}) from={t - RAMP:.4f}n to={t + 1.0:.4f}n")
+            meas.append(f".meas tran qi_{tag} integ i(v{inp}) from={t - ramp:.4f}n to={t + 1.0:.4f}n")
             for o in outs:
                 y = logic(p.exprs()[o], {**env, inp: lvl})
                 way = "rise" if y else "fall"
@@ -309,13 +313,13 @@ def comb_deck(p, fault=None):
                     meas.append(f".meas tran ql_{o}_{tag} integ i(vm_{o}_d) from={t - 0.1:.4f}n to={t + 1.9:.4f}n")
                 plan.append((k, e, inp, o, way, t))
     for q in p.inputs:
-        lines.append(pwl(net[q], levels[q], q))
+        lines.append(pwl(net[q], levels[q], q, ramp))
     stop = len(arcs) * SLOT
     return "\n".join(header([p]) + lines + [tran(stop)] + meas), arcs, plan
 
 
-def comb_bench(p, corner, fault=None, tag="ds"):
-    deck, arcs, plan = comb_deck(p, fault)
+def comb_bench(p, corner, fault=None, tag="ds", ramp=None):
+    deck, arcs, plan = comb_deck(p, fault, ramp)
     r = spice.run(deck, corner, name=f"bench/{p.name}/{tag}_comb", strict=False)
     vdd = spice.CORNERS[corner][1]
     res = {"arcs": [], "vdd": vdd}

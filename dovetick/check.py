@@ -135,4 +135,8 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    from .sticks import SticksError
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except SticksError as e:     # a sticks file changed since `make cells` and no longer compiles
+        sys.exit(f"check: error: {e}")

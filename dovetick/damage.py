@@ -10,7 +10,7 @@ checks of `make test`; the check's own verdict says whether the damage was caugh
                                                                                     -> stick compiler
   inputs_swapped   sticks the labels of D and CLK of dvt_deff_1 exchanged          -> function, kit LVS
   inner_cut        sticks a Metal1 wire of an inner node of dvt_fa_1 cut (the first whose removal
-                          splits the net)                                           -> kit LVS, function
+                          splits the net and still compiles)                        -> kit LVS, function
   lef_pin_moved    LEF    pin A of dvt_xor2_1 moved 0.48 um off its shape         -> LEF against GDS
   lib_halved       .lib   one CLK->Q / A->S delay of the tt .lib halved (seeded point), raw data untouched
                                                      -> Liberty regeneration, re-simulation of the point
@@ -107,7 +107,9 @@ def only_gate_contact(st):
 
 def inner_wire_cut(path, text):
     """(damaged text, (r, c)): the first Metal1 wire cell '-' of an unlabelled net whose removal
-    splits that net in two (the sticks still parse)."""
+    splits that net in two and leaves sticks that still compile (a cut leaving a stub below M1.d is
+    the compiler's catch, not the one this damage is for)."""
+    from .layout import compile_sticks
     st = parse(path, text)
     for r, c, ch in st.cells():
         if ch != "-" or st.m2(r, c) != "." or st.names.get(st.net_of(("m1", r, c))):
@@ -118,8 +120,13 @@ def inner_wire_cut(path, text):
         except SticksError:
             continue
         nets = lambda s: {s.net_of(n) for n in s._uf.p}
-        if len(nets(st2)) > len(nets(st)):
-            return cut, (r, c)
+        if len(nets(st2)) <= len(nets(st)):
+            continue
+        try:
+            compile_sticks(st2)
+        except SticksError:
+            continue
+        return cut, (r, c)
     raise DamageError(f"{path}: no inner Metal1 wire whose cut splits its net")
 
 

@@ -10,7 +10,8 @@ equal what `markdown()` writes from results.json).  Our cells are measured from 
 netlists, the kit's cells from the kit's schematic SPICE netlist; all runs of one corner use the
 same decks, load and input ramps.  Runs go through one process pool of
 len(os.sched_getaffinity(0)) workers (--jobs overrides), progress printed per run.
-Exit 1 when a run fails or a result fails a named check of bench.sanity.
+Exit 1 when a run fails or a result fails a named check of bench.sanity.  The same run and pool
+measure the adder and XOR cells against the kit cells synthesis would use (dovetick/versus.py).
 """
 import argparse
 import json
@@ -22,7 +23,7 @@ import textwrap
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
-from . import bench, spice, usage
+from . import bench, spice, usage, versus
 
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "datasheets"
@@ -47,7 +48,9 @@ def run_task(task):
     kind, name, corner = task
     t0, c0 = time.time(), _cpu()
     try:
-        if kind == "bits":
+        if kind in versus.KINDS:
+            res = versus.measure(kind, name, corner)
+        elif kind == "bits":
             res = bench.bits_bench([bench.part(name)], corner, tag=name)
         else:
             p = bench.part(name)
@@ -68,7 +71,7 @@ def task_list(cells):
     flops = [c for c in parts if bench.part(c).kind == "flop"]
     tasks = [(kind, c, k) for kind in ("constraint", "bits") for c in flops for k in CORNERS]
     tasks += [(kind, c, k) for kind in ("main", "leak") for c in parts for k in CORNERS]
-    return parts, flops, tasks
+    return parts, flops, tasks + versus.tasks(cells, CORNERS)
 
 
 # ---- facts -----------------------------------------------------------------------------------------
@@ -241,6 +244,7 @@ def markdown(res):
             caps = " / ".join(f"{p} {v:.2f}" for p, v in n["cap_fF"].items())
             L.append(f"| {k} | {c} | {f0(n['delay_rise_ps'])} | {f0(n['delay_fall_ps'])} | {caps} | {f1(n['energy_fJ'])} "
                      f"| {g3(n['leak_nW'])} | {F[c]['area_um2']:.2f} | {F[c]['transistors']} |")
+    L += versus.markdown(res["versus"]) if res.get("versus") else []
     L += ["", "## Cells synthesis must not pick (`dont_use`)", "",
           "Marked `dont_use` in the Liberty and listed in `views/orfs/dovetick.mk` (reasons: `dovetick/usage.py`); "
           "instantiated cells work as any other.", "",
@@ -381,6 +385,7 @@ def pdf(args):
         ev = dont_use_evidence(res, name)
         notes[:0] = textwrap.wrap(f"Synthesis: dont_use (Liberty, views/orfs/dovetick.mk): {usage.dont_use(name)}"
                                   + (f"; {ev}" if ev else "") + ".", 170)
+    notes[:0] = versus.page_lines(res.get("versus"), name)
     fig.text(0.06, 0.03, "\n".join(notes), fontsize=6.5, va="bottom")
     fig.savefig(out / f"{name}.pdf")
     if name in res.get("preview", []):
@@ -407,20 +412,23 @@ def run(cells, jobs, make_pdf=True):
         old.unlink(missing_ok=True)
     pool = ProcessPoolExecutor(max_workers=jobs)
     ours = [c for c in cells if not c.startswith("sg13g2_")]
+    kits = versus.kit_cells(cells)
     if ours:
         t1 = time.time()
-        for fut in as_completed([pool.submit(bench.extract_fresh, c) for c in ours]):
+        for fut in as_completed([pool.submit(bench.extract_fresh, c) for c in ours]
+                                + [pool.submit(versus.kit_extract, c) for c in kits]):
             try:
                 fut.result()
             except (bench.BenchError, OSError, RuntimeError) as e:
                 pool.shutdown(cancel_futures=True)
                 print(f"error: extraction: {e}", file=sys.stderr)
                 return 1
-        print(f"datasheets: extracted {len(ours)} cells in {time.time() - t1:.1f} s", flush=True)
+        print(f"datasheets: extracted {len(ours)} cells and {len(kits)} kit cells in {time.time() - t1:.1f} s", flush=True)
     parts, flops, tasks = task_list(cells)
     kitw = kit_widths()
     res = {"cells": cells, "parts": parts, "facts": {c: facts(c, kitw) for c in parts},
            "results": {c: {k: {} for k in CORNERS} for c in parts}, "bits": {}, "errors": []}
+    res["versus"] = versus.new(cells, {c: f["area_um2"] for c, f in res["facts"].items()}, kitw) if kits else None
     print(f"datasheets: {len(parts)} cells ({len(cells)} ours), {len(tasks)} runs on {jobs} workers", flush=True)
     done, cpu, longest = 0, 0.0, 0.0
     with pool:
@@ -434,6 +442,8 @@ def run(cells, jobs, make_pdf=True):
                   + (f"  ERROR {r['error'][-300:]}" if "error" in r else ""), flush=True)
             if "error" in r:
                 res["errors"].append(f"{kind} {name} {corner}: {r['error']}")
+            elif kind in versus.KINDS:
+                versus.store(res["versus"], kind, name, corner, r)
             elif kind == "bits":
                 res["bits"].setdefault(corner, []).extend(r)
             else:
@@ -451,6 +461,9 @@ def run(cells, jobs, make_pdf=True):
             if not all(res["results"][c][k].get("constraint") for k in CORNERS) or \
                     not all(any(x["cell"] == c for x in res["bits"].get(k, [])) for k in CORNERS):
                 probs.append(f"{c}: missing setup/hold or energy-per-bit results at some corner")
+        if res["versus"]:
+            probs += versus.problems(res["versus"], CORNERS)
+            res["versus"]["verdicts"] = versus.verdicts(res["versus"])
         res["problems"] = probs
         res["preview"] = ["dvt_cbsip_1"]
         (OUT / "results.json").write_text(json.dumps(res, indent=1, sort_keys=True) + "\n")

@@ -293,6 +293,11 @@ def markdown(res):
                      f"{'met' if c['met']['power'] else 'NOT met'}, ss worst setup slack >= kit's "
                      f"{GOALS['ss_slack_ps']:+.0f} ps {'met' if c['met']['ss_slack_ps'] else 'NOT met'}; "
                      f"aim {AIM:.2f}x area and power: {fmt(c['area'], '.3f')}x and {fmt(c['power'], '.3f')}x.")
+        ss = (runs.get("dvt_adders", {}).get("sta", {}).get("ss", {}).get("setup") or {}).get("slack")
+        if DESIGNS[key].adders and "dvt_adders" in runs:
+            # issue 12: the adder design meets timing at ss with the adder map on (not only "no worse than kit")
+            L.append(f"- {VARIANT_TEXT['dvt_adders']}, timing at ss: worst setup slack {fmt(ss, '.3f')} ns >= 0 "
+                     f"{'met' if ss is not None and ss >= 0 else 'NOT met'}.")
         L.append("")
     return "\n".join(L) + "\n"
 

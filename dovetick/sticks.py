@@ -28,6 +28,10 @@ class SticksError(Exception):
         self.path, self.line, self.col, self.msg = path, line, col, msg
         super().__init__(f"{path}:{line}:{col}: {msg}")
 
+    def __reduce__(self):
+        # picklable, so an error raised in a process-pool worker reaches the parent as itself
+        return (SticksError, (self.path, self.line, self.col, self.msg))
+
 
 class Sticks:
     """A parsed, checked sticks file."""

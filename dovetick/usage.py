@@ -28,14 +28,16 @@ DONT_USE = {
     "dvt_clkph_1": "a clock-phase cell for clock trees; instantiate it",
     "dvt_dpg_1": "a pulse generator: P is a pulse after each CLK edge, not a Boolean function; instantiate it",
     "dvt_inv_1": "no better than sg13g2_inv_1, which synthesis uses instead: same area, slower, more input C",
-    "dvt_xor2_1": "no better than sg13g2_xor2_1, which synthesis uses instead: same area, slower worst arc, "
-                  "more input C",
+    "dvt_xor2_1": "no slower than sg13g2_xor2_1 in the cell bench at the same area, but with it free for "
+                  "synthesis the flow benchmark's gcd came out 1.026x area and 1.044x tt power against kit only "
+                  "(ABC took 134, timing repair kept 27; reports/flowbench_xor_free.md): more input C on B",
     "dvt_xnor2_1": "no better than sg13g2_xnor2_1, which synthesis uses instead: same area, slower worst arc, "
                    "more input C",
     "dvt_xor2pt_1": "its pass-transistor output falls slowly; ABC takes it for its small area and timing repair "
                     "then has to buffer or replace it",
-    "dvt_xor3_1": "slower than two sg13g2_xor2_1 in series, with more input C; ABC (mapping at tt) puts it on "
-                  "paths that fail at ss",
+    "dvt_xor3_1": "faster than two sg13g2_xor2_1 in 0.81x their area, but with it free for synthesis the "
+                  "flow benchmark's arith came out 0.978x area yet 1.019x tt power against kit only (51 placed; "
+                  "reports/flowbench_xor_free.md): more input C",
 }
 
 

@@ -1,6 +1,7 @@
 """The shipped ORFS drop-in configuration (views/orfs/dovetick.mk) and what synthesis makes with it."""
 import json
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -87,3 +88,54 @@ def test_synthesis_check_catches_planted_fault(fault):
     adder design keeps the kit's adders)."""
     v = _synth()["verdicts"][f"planted: {fault}"]
     assert v["ok"], "; ".join(v["why"])
+
+
+# A test design with full adders (a + b + c) and half adders (bit 0 of a + b), ORFS's synthesis steps
+# up to the adder map (synth.tcl: synth fine, extract_fa, techmap with ADDER_MAP_FILE), and behavioural
+# models of our adder cells for the proof.
+_ADDERS_RTL = """module t(input [3:0] a, b, c, output [5:0] s, output [4:0] h);
+  assign s = a + b + c;
+  assign h = a + b;
+endmodule
+"""
+_ADDER_MODELS = """module dvt_fa_1(input A, B, CI, output S, CO); assign S = A ^ B ^ CI; assign CO = A&B | A&CI | B&CI; endmodule
+module dvt_ha_1(input A, B, output S, CO); assign S = A ^ B; assign CO = A & B; endmodule
+"""
+
+
+def _map_and_prove(map_file, tmp_path):
+    """(cells of the mapped netlist, Yosys's exit code of the SAT proof mapped == RTL, its log)."""
+    (tmp_path / "t.v").write_text(_ADDERS_RTL)
+    (tmp_path / "models.v").write_text(_ADDER_MODELS)
+    env = orfs.env()     # the tool environment of the flow (TMPDIR, TERM for Yosys's abc)
+    mapped = subprocess.run(
+        ["yosys", "-q", "-p", f"read_verilog t.v; read_verilog -lib models.v; synth -top t -run :fine; "
+         f"synth -top t -run fine:; opt -purge; extract_fa; techmap -map {map_file}; techmap; opt -fast -purge; "
+         f"rename t gate; write_verilog -noattr gate.v; tee -o stat.txt stat"],
+        cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert mapped.returncode == 0, mapped.stderr[-2000:]
+    cells = dict((m.group(2), int(m.group(1))) for m in
+                 re.finditer(r"^\s+(\d+)\s+(dvt_\w+)\s*$", (tmp_path / "stat.txt").read_text(), re.M))
+    proof = subprocess.run(
+        ["yosys", "-q", "-p", "read_verilog t.v; read_verilog gate.v models.v; flatten; "
+         "miter -equiv -flatten -make_outputs t gate miter; hierarchy -top miter; "
+         "sat -verify -prove trigger 0 miter"], cwd=tmp_path, env=env, capture_output=True, text=True)
+    return cells, proof.returncode, proof.stdout[-2000:] + proof.stderr[-2000:]
+
+
+def test_adder_map_is_equivalent(tmp_path):
+    """The shipped adder map puts the full adders on dvt_fa_1 (half adders stay logic), and the mapped
+    netlist equals the RTL (SAT proof over every input)."""
+    cells, rc, log = _map_and_prove(orfs.ROOT / "views/orfs/dovetick_adders.v", tmp_path)
+    assert cells.get("dvt_fa_1", 0) >= 8, cells
+    assert rc == 0, log
+
+
+def test_adder_map_proof_catches_a_wrong_map(tmp_path):
+    """Planted fault: the full adder's S and CO exchanged in a copy of the map; the proof must fail."""
+    text = (orfs.ROOT / "views/orfs/dovetick_adders.v").read_text()
+    bad = text.replace(".S(Y[i]), .CO(X[i]));", ".S(X[i]), .CO(Y[i]));", 1)
+    assert bad != text, "the planted fault no longer applies to views/orfs/dovetick_adders.v"
+    (tmp_path / "bad_map.v").write_text(bad)
+    _, rc, _ = _map_and_prove(tmp_path / "bad_map.v", tmp_path)
+    assert rc != 0

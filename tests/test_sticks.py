@@ -78,3 +78,12 @@ def test_good_cases_are_drc_clean_in_the_kit_deck(case, tmp_path):
     res = compile_file(os.path.join(CASES, case + ".sticks"), str(tmp_path))
     count, rules = drc(str(tmp_path / f"{res.st.cell}.gds"), res.st.cell, str(tmp_path / "drc"))
     assert count == 0, rules
+
+
+def test_error_survives_a_process_pool():
+    """A SticksError raised in a worker process reaches the parent with its place (it used to break
+    the pool: Exception pickling re-called __init__ with the message alone)."""
+    import pickle
+    e = pickle.loads(pickle.dumps(SticksError("x.sticks", 7, 3, "unknown character 'Q'")))
+    assert isinstance(e, SticksError) and (e.path, e.line, e.col) == ("x.sticks", 7, 3)
+    assert str(e) == "x.sticks:7:3: unknown character 'Q'"

@@ -1,25 +1,17 @@
-"""Full adder, mirror style, drive 2: S = A ^ B ^ CI, CO = A&B | CI&(A|B).
+"""Full adder, drive 2: S = A ^ B ^ CI, CO = A&B | CI&(A|B).
 
-Carry stage (10 devices) makes CON = !CO: the pull-down is A.B + CI.(A+B) (series
-A-B, and A || B to the node XN with CI above it); the pull-up is the same graph
-on pMOS (the mirror), not its dual, so neither network stacks more than two.
-Sum stage (14 devices) makes SN = !S = !(A.B.CI + CON.(A+B+CI)): the series
-chain A-B-CI, and A || B || CI to the node ZN with the CON gate above it; again
-mirrored on pMOS.  The internal nodes of the two networks are distinct nets
-(XN/XP, ZN/ZP, MN/MP, S1N/S1P, S2N/S2P).  Output inverters restore S and CO;
-here each is two parallel fingers (twice dvt_fa_1's output devices).  The core is
-dvt_fa_1's: CON and SN now each drive two inverter gates (~2.6 fF more), which the
-0.84/0.55 core handles (see `python -m dovetick.bench dvt_fa_2`).
+dvt_fa_1's carry and sum stages (mirror carry CON = !CO loading only the CO inverter; static XNOR and
+the CI transmission-gate stage making Y = !S), with each output inverter as two parallel fingers of
+dvt_fa_1's output devices: twice the drive on CO and S for the same core.
 """
 from dovetick.netlist import CELLS, Cell, cell_module
 
 CELL = Cell("dvt_fa_2", inputs=["A", "B", "CI"], outputs=["S", "CO"],
             function="S = A ^ B ^ CI; CO = A&B | A&CI | B&CI")
 
-WPO, WNO = 1.00, 0.74  # per output finger; two fingers = drive 2 (kit inv_2: 2 x 0.74 / 2 x 1.12)
-
 drive1 = cell_module(CELLS / "dvt_fa_1")   # the core and its sizes are dvt_fa_1's
-drive1.stages(CELL, drive1.WP, drive1.WN)
+drive1.carry(CELL)
+drive1.sum_stage(CELL)
 for f in ("a", "b"):
-    CELL.inv("CO" + f, "CON", "CO", wn=WNO, wp=WPO, why=f"CO output inverter finger {f}: two fingers = drive 2")
-    CELL.inv("S" + f, "SN", "S", wn=WNO, wp=WPO, why=f"S output inverter finger {f}: two fingers = drive 2")
+    CELL.inv("CO" + f, "CON", "CO", wn=drive1.WNO, wp=drive1.WPO, why=f"CO output inverter finger {f}: two fingers = drive 2")
+    CELL.inv("S" + f, "Y", "S", wn=drive1.WNS, wp=drive1.WPS, why=f"S output inverter finger {f}: two fingers = drive 2")

@@ -13,27 +13,39 @@ MACRO dvt_xor2_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2522 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.3978 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.435 1.22 0.595 1.27 ;
-        RECT 0.435 1.27 1.965 1.43 ;
-        RECT 0.435 1.43 0.595 1.48 ;
-        RECT 1.2 0.625 1.36 1.27 ;
-        RECT 1.965 1.22 2.125 1.48 ;
+        RECT 0.18 1.395 0.34 1.965 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1807 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.234 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.455 1.61 1.615 1.66 ;
-        RECT 1.455 1.66 2.305 1.82 ;
-        RECT 1.455 1.82 1.615 1.87 ;
-        RECT 2.305 0.625 2.465 3.07 ;
+        RECT 1.175 0.705 1.385 0.995 ;
+        RECT 1.175 2.595 1.385 2.885 ;
+        RECT 1.2 0.495 1.36 0.705 ;
+        RECT 1.2 0.995 1.36 1.06 ;
+        RECT 1.2 2.58 1.36 2.595 ;
+        RECT 1.2 2.885 1.36 3.18 ;
+        RECT 2.645 1.83 3 2.12 ;
+      LAYER Via1 ;
+        RECT 1.185 0.755 1.375 0.945 ;
+        RECT 1.185 2.645 1.375 2.835 ;
+        RECT 2.8 1.88 2.99 2.07 ;
+      LAYER Metal2 ;
+        RECT 0.67 0.75 1.18 0.95 ;
+        RECT 0.67 0.95 0.87 2.64 ;
+        RECT 0.67 2.64 1.18 2.84 ;
+        RECT 0.67 2.84 0.87 3.095 ;
+        RECT 0.67 3.095 2.795 3.295 ;
+        RECT 1.18 0.705 1.38 0.995 ;
+        RECT 1.18 2.595 1.38 2.885 ;
+        RECT 2.795 1.83 2.995 3.295 ;
     END
   END B
   PIN X
@@ -41,7 +53,11 @@ MACRO dvt_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.815 0.5 2.975 3.16 ;
+        RECT 3.355 0.55 3.515 1.15 ;
+        RECT 3.355 1.895 3.625 2.055 ;
+        RECT 3.355 2.055 3.515 3.27 ;
+        RECT 3.465 1.15 3.625 1.895 ;
+        RECT 3.515 0.77 3.625 1.15 ;
     END
   END X
   PIN VDD
@@ -64,38 +80,35 @@ MACRO dvt_xor2_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.18 0.22 0.34 0.885 ;
-      RECT 0.18 2.47 0.34 3.56 ;
-      RECT 0.665 0.655 0.875 0.945 ;
-      RECT 0.665 1.985 0.875 2.05 ;
-      RECT 0.665 2.05 1.965 2.21 ;
-      RECT 0.665 2.21 0.875 2.275 ;
-      RECT 0.69 0.47 0.85 0.655 ;
-      RECT 0.69 0.945 0.85 1.04 ;
-      RECT 0.69 2.275 0.85 3.07 ;
-      RECT 1.685 0.655 1.895 0.945 ;
-      RECT 1.685 2.545 1.895 2.835 ;
-      RECT 1.71 0.47 1.87 0.655 ;
-      RECT 1.71 0.945 1.87 1.04 ;
-      RECT 1.71 2.47 1.87 2.545 ;
-      RECT 1.71 2.835 1.87 3.07 ;
-      RECT 1.965 2 2.125 2.26 ;
-      RECT 3.155 1.595 3.365 1.885 ;
-      RECT 3.18 1.28 3.34 1.595 ;
-      RECT 3.18 1.885 3.34 2.03 ;
-      RECT 3.435 0.22 3.595 1.1 ;
-      RECT 3.435 2.22 3.595 3.56 ;
+      RECT 0.18 0.22 0.34 0.93 ;
+      RECT 0.18 2.27 0.34 3.56 ;
+      RECT 0.69 0.625 0.85 1.36 ;
+      RECT 0.69 1.36 1.965 1.52 ;
+      RECT 0.69 1.52 0.85 2.15 ;
+      RECT 0.69 2.15 1.455 2.31 ;
+      RECT 0.69 2.31 0.85 3.21 ;
+      RECT 1.455 2.1 1.615 2.36 ;
+      RECT 1.685 0.705 1.895 0.995 ;
+      RECT 1.685 2.595 1.895 2.885 ;
+      RECT 1.71 0.495 1.87 0.705 ;
+      RECT 1.71 0.995 1.87 1.06 ;
+      RECT 1.71 2.58 1.87 2.595 ;
+      RECT 1.71 2.885 1.87 3.18 ;
+      RECT 1.965 1.31 2.125 1.57 ;
+      RECT 2.305 0.55 2.465 3.24 ;
+      RECT 2.815 0.22 2.975 1.15 ;
+      RECT 2.815 1.395 3.075 1.555 ;
+      RECT 2.815 2.3 2.975 3.56 ;
+      RECT 3.075 1.33 3.285 1.62 ;
     LAYER Via1 ;
-      RECT 0.675 0.705 0.865 0.895 ;
-      RECT 0.675 2.035 0.865 2.225 ;
-      RECT 1.695 0.705 1.885 0.895 ;
-      RECT 1.695 2.595 1.885 2.785 ;
-      RECT 3.165 1.645 3.355 1.835 ;
+      RECT 1.695 0.755 1.885 0.945 ;
+      RECT 1.695 2.645 1.885 2.835 ;
+      RECT 3.085 1.38 3.275 1.57 ;
     LAYER Metal2 ;
-      RECT 0.67 0.655 0.87 2.275 ;
-      RECT 1.69 0.655 1.89 2.835 ;
-      RECT 1.89 1.85 3.16 2.05 ;
-      RECT 3.16 1.595 3.36 2.05 ;
+      RECT 1.69 0.705 1.89 1.375 ;
+      RECT 1.69 1.375 3.08 1.575 ;
+      RECT 1.69 1.575 1.89 2.885 ;
+      RECT 3.08 1.33 3.28 1.62 ;
   END
 END dvt_xor2_1
 

@@ -13,14 +13,15 @@ MACRO dvt_xor3_1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2522 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.3133 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.985 1.22 4.145 1.27 ;
-        RECT 3.985 1.27 5.515 1.43 ;
-        RECT 3.985 1.43 4.145 1.48 ;
-        RECT 4.75 0.625 4.91 1.27 ;
-        RECT 5.515 1.22 5.675 1.48 ;
+        RECT 0.52 1.24 0.68 1.29 ;
+        RECT 0.52 1.29 1.2 1.45 ;
+        RECT 0.52 1.45 0.68 1.5 ;
+        RECT 1.2 0.625 1.36 1.225 ;
+        RECT 1.2 1.225 1.34 1.45 ;
+        RECT 1.34 1.225 1.5 1.485 ;
     END
   END A
   PIN B
@@ -30,23 +31,31 @@ MACRO dvt_xor3_1
       ANTENNAGATEAREA 0.1807 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.645 0.625 3.805 1.66 ;
-        RECT 3.645 1.66 4.495 1.82 ;
-        RECT 3.645 1.82 3.805 3.085 ;
-        RECT 4.495 1.61 4.655 1.87 ;
+        RECT 0.18 0.625 0.34 1.755 ;
+        RECT 0.18 1.755 1.34 1.915 ;
+        RECT 0.18 1.915 0.34 3.18 ;
+        RECT 1.34 1.705 1.5 1.965 ;
     END
   END B
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1807 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.105 1.61 2.265 1.66 ;
-        RECT 2.105 1.66 3.135 1.82 ;
-        RECT 2.105 1.82 2.265 1.87 ;
-        RECT 3.135 0.625 3.295 3.085 ;
+        RECT 3.355 2.595 3.565 2.885 ;
+        RECT 3.38 0.625 3.54 2.595 ;
+        RECT 3.38 2.885 3.54 3.28 ;
+        RECT 4.99 1.69 5.2 1.98 ;
+        RECT 5.015 1.485 5.175 1.69 ;
+      LAYER Via1 ;
+        RECT 3.365 2.645 3.555 2.835 ;
+        RECT 5 1.74 5.19 1.93 ;
+      LAYER Metal2 ;
+        RECT 3.36 2.595 3.56 2.885 ;
+        RECT 3.56 2.64 4.995 2.84 ;
+        RECT 4.995 1.69 5.195 2.84 ;
     END
   END C
   PIN X
@@ -54,7 +63,11 @@ MACRO dvt_xor3_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 0.5 0.34 3.175 ;
+        RECT 5.78 0.55 5.94 1.15 ;
+        RECT 5.78 2.27 6.05 2.82 ;
+        RECT 5.78 2.82 5.94 3.21 ;
+        RECT 5.89 1.15 6.05 2.27 ;
+        RECT 5.94 0.77 6.05 1.15 ;
     END
   END X
   PIN VDD
@@ -77,66 +90,53 @@ MACRO dvt_xor3_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.52 1.595 0.73 1.885 ;
-      RECT 0.545 1.28 0.705 1.595 ;
-      RECT 0.545 1.885 0.705 2.03 ;
-      RECT 0.8 0.22 0.96 1.1 ;
-      RECT 0.8 2.235 0.96 3.56 ;
-      RECT 1.315 1.205 1.525 1.27 ;
-      RECT 1.315 1.27 2.77 1.43 ;
-      RECT 1.315 1.43 1.525 1.495 ;
-      RECT 1.315 2.56 1.525 2.85 ;
-      RECT 1.34 0.625 1.5 1.205 ;
-      RECT 1.34 2.015 1.5 2.065 ;
-      RECT 1.34 2.065 2.745 2.225 ;
-      RECT 1.34 2.225 1.5 2.275 ;
-      RECT 1.34 2.485 1.5 2.56 ;
-      RECT 1.34 2.85 1.5 3.085 ;
-      RECT 1.85 2.225 2.01 3.085 ;
-      RECT 2.335 0.655 2.545 0.945 ;
-      RECT 2.335 2.56 2.545 2.85 ;
-      RECT 2.36 0.47 2.52 0.655 ;
-      RECT 2.36 0.945 2.52 1.04 ;
-      RECT 2.36 2.485 2.52 2.56 ;
-      RECT 2.36 2.85 2.52 3.085 ;
-      RECT 2.745 2 2.955 2.29 ;
-      RECT 2.77 1.22 2.93 1.48 ;
-      RECT 3.985 2.015 4.145 2.065 ;
-      RECT 3.985 2.065 5.235 2.225 ;
-      RECT 3.985 2.225 4.145 2.275 ;
-      RECT 4.215 0.655 4.425 0.945 ;
-      RECT 4.215 2.56 4.425 2.85 ;
-      RECT 4.24 0.47 4.4 0.655 ;
-      RECT 4.24 0.945 4.4 1.04 ;
-      RECT 4.24 2.485 4.4 2.56 ;
-      RECT 4.24 2.85 4.4 3.085 ;
-      RECT 5.235 0.655 5.445 0.945 ;
-      RECT 5.235 2 5.445 2.29 ;
-      RECT 5.26 0.47 5.42 0.655 ;
-      RECT 5.26 0.945 5.42 1.04 ;
-      RECT 5.26 2.29 5.42 3.085 ;
-      RECT 5.77 0.22 5.93 0.885 ;
-      RECT 5.77 2.485 5.93 3.56 ;
+      RECT 0.52 2.095 0.68 2.145 ;
+      RECT 0.52 2.145 1.71 2.305 ;
+      RECT 0.52 2.305 0.68 2.355 ;
+      RECT 0.665 0.705 0.875 0.995 ;
+      RECT 0.665 2.595 0.875 2.885 ;
+      RECT 0.69 0.495 0.85 0.705 ;
+      RECT 0.69 0.995 0.85 1.06 ;
+      RECT 0.69 2.58 0.85 2.595 ;
+      RECT 0.69 2.885 0.85 3.18 ;
+      RECT 1.2 2.305 1.36 3.18 ;
+      RECT 1.71 0.55 1.87 3.21 ;
+      RECT 2.195 1.69 2.665 1.98 ;
+      RECT 2.22 0.22 2.38 1.15 ;
+      RECT 2.22 2.27 2.38 3.56 ;
+      RECT 2.845 1.69 3.055 1.98 ;
+      RECT 2.87 0.5 3.03 1.69 ;
+      RECT 2.87 1.98 3.03 3.155 ;
+      RECT 3.03 1.225 3.06 1.485 ;
+      RECT 3.895 0.705 4.105 0.995 ;
+      RECT 3.92 0.625 4.08 0.705 ;
+      RECT 3.92 0.995 4.08 3.18 ;
+      RECT 4.26 1.815 4.47 2.105 ;
+      RECT 4.285 2.105 4.445 2.305 ;
+      RECT 4.65 0.55 4.81 3.21 ;
+      RECT 5.27 0.22 5.43 1.15 ;
+      RECT 5.27 2.27 5.43 3.56 ;
+      RECT 5.5 1.69 5.71 1.98 ;
+      RECT 5.525 1.485 5.685 1.69 ;
     LAYER Via1 ;
-      RECT 0.53 1.645 0.72 1.835 ;
-      RECT 1.325 1.255 1.515 1.445 ;
-      RECT 1.325 2.61 1.515 2.8 ;
-      RECT 2.345 0.705 2.535 0.895 ;
-      RECT 2.345 2.61 2.535 2.8 ;
-      RECT 2.755 2.05 2.945 2.24 ;
-      RECT 4.225 0.705 4.415 0.895 ;
-      RECT 4.225 2.61 4.415 2.8 ;
-      RECT 5.245 0.705 5.435 0.895 ;
-      RECT 5.245 2.05 5.435 2.24 ;
+      RECT 0.675 0.755 0.865 0.945 ;
+      RECT 0.675 2.645 0.865 2.835 ;
+      RECT 2.205 1.74 2.395 1.93 ;
+      RECT 2.855 1.74 3.045 1.93 ;
+      RECT 3.905 0.755 4.095 0.945 ;
+      RECT 4.27 1.865 4.46 2.055 ;
+      RECT 5.51 1.74 5.7 1.93 ;
     LAYER Metal2 ;
-      RECT 0.525 0.7 2.34 0.9 ;
-      RECT 0.525 0.9 0.725 1.885 ;
-      RECT 1.32 1.205 1.52 2.85 ;
-      RECT 2.34 0.655 2.54 2.85 ;
-      RECT 2.75 1.85 4.22 2.05 ;
-      RECT 2.75 2.05 2.95 2.29 ;
-      RECT 4.22 0.655 4.42 2.85 ;
-      RECT 5.24 0.655 5.44 2.29 ;
+      RECT 0.67 0.705 0.87 1.735 ;
+      RECT 0.67 1.735 2.2 1.935 ;
+      RECT 0.67 1.935 0.87 2.885 ;
+      RECT 2.2 1.69 2.4 1.98 ;
+      RECT 2.85 1.69 3.05 1.98 ;
+      RECT 3.05 1.735 4.265 1.935 ;
+      RECT 3.9 0.705 4.1 0.995 ;
+      RECT 4.1 0.75 5.505 0.95 ;
+      RECT 4.265 1.735 4.465 2.105 ;
+      RECT 5.505 0.75 5.705 1.98 ;
   END
 END dvt_xor3_1
 

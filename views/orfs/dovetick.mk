@@ -19,7 +19,8 @@ export CDL_FILE = $(DOVETICK_ROOT)/build/library/dovetick_with_kit.cdl
 # Cells synthesis and sizing must not pick; the Liberty marks the same cells dont_use (reasons in
 # dovetick/usage.py and in docs/datasheets.md): the double-edge flops, which Yosys cannot infer
 # (instantiate them), the clock-phase and pulse cells (instantiate them), and the cells that measured
-# worse than the kit cells a synthesis tool would use instead.
+# worse than the kit cells a synthesis tool would use instead, or that made a benchmark block worse
+# when synthesis could pick them (dvt_xor2_1, dvt_xor3_1: reports/flowbench_xor_free.md).
 export DONT_USE_CELLS += dvt_cbsip_1 dvt_cbsip_2 dvt_deff_1 dvt_epdeff_1 dvt_spgff_1 dvt_clkph_1 dvt_dpg_1 \
                          dvt_inv_1 dvt_xnor2_1 dvt_xor2_1 dvt_xor2pt_1 dvt_xor3_1
 
@@ -31,9 +32,10 @@ export DONT_USE_CELLS += dvt_cbsip_1 dvt_cbsip_2 dvt_deff_1 dvt_epdeff_1 dvt_spg
 export UNSET_ABC9_BOX_CELLS += =dvt_dpg_1
 
 # Yosys's extracted full adders (extract_fa) onto dvt_fa_1 (views/orfs/dovetick_adders.v): less area
-# than the kit cells ABC would use, but dvt_fa_1's carry is slower, and in the flow benchmark
-# (reports/flowbench.md) the map cost worst ss setup slack.  So it is off unless asked for:
-# DOVETICK_ADDERS = 1 before the include (or on the make command line) turns it on.
+# than the kit cells ABC would use and no slower in the cell bench, but the map fixes every full adder
+# as a ripple stage where ABC could restructure the logic (reports/flowbench.md has what it does to
+# a block).  So it is off unless asked for: DOVETICK_ADDERS = 1 before the include (or on the make
+# command line) turns it on.
 DOVETICK_ADDERS ?= 0
 ifeq ($(DOVETICK_ADDERS),1)
 export ADDER_MAP_FILE = $(DOVETICK_ROOT)/views/orfs/dovetick_adders.v

@@ -1,10 +1,10 @@
 // Yosys techmap of the adders ORFS's synthesis extracts (extract_fa) onto the Dovetick adder cells.
 // Named by ADDER_MAP_FILE in views/orfs/dovetick.mk.
 // $fa: Y = A ^ B ^ C (sum), X = majority(A, B, C) (carry).
-// Full adders become dvt_fa_1 (36.29 um2 against 52.62 um2 for the kit cells ABC would use).  An
-// input tied to 0 makes a half adder: dvt_ha_1 is no smaller than sg13g2_xor2_1 + sg13g2_and2_1
-// (23.59 um2 both) and would fix logic that ABC can otherwise restructure, so half adders go back to
-// plain logic for ABC.
+// Full adders become dvt_fa_1: less area than the kit cells ABC would use (45.36 against 52.62 um2)
+// and no slower on its carry and sum (docs/datasheets.md).  An input tied to 0 makes a half adder,
+// which goes back to plain logic for ABC: dvt_ha_1 would be smaller than sg13g2_xor2_1 +
+// sg13g2_and2_1 and no slower, but ORFS's router finds no access point on its pin A (reports/open.md).
 (* techmap_celltype = "$fa" *)
 module dvt_techmap_fa (A, B, C, X, Y);
   parameter WIDTH = 1;

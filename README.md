@@ -18,7 +18,9 @@ venv in `build/venv` from PyPI; every tool call sets `PDK=ihp-sg13g2` itself (th
 cell; Magic extraction; extracted netlists against the Verilog models at tt/ss/ff; the clock cells' DC
 levels, windows and pulse widths; the CBS_ip suite (D-to-Q against `sg13g2_dfrbp_1`, pulse window, VOL,
 clocked transistors, planted faults); drive 2 against drive 1; the datasheets (our cells and the kit's in
-the same benches); the Liberty checks (regeneration of all six corners' text from the measurements, one arc per cell and
+the same benches; the adder and XOR cells also against the kit cells a synthesis tool would use instead,
+kit schematic and kit layout extracted by our Magic flow, verdicts of issue 12 in `docs/datasheets.md`);
+the Liberty checks (regeneration of all six corners' text from the measurements, one arc per cell and
 corner re-simulated, OpenSTA reading all six, a planted fault) and a fixed, seeded 20 % sample of the
 library characterised again from scratch (`dovetick/librechar.py`: every number equal to the committed one
 after the writer's rounding; the whole library, 2.4 CPU hours of ngspice at three corners, does not fit
@@ -56,12 +58,16 @@ include $(DOVETICK)/views/orfs/dovetick.mk
 kit's CDL with ours (`build/library/dovetick_with_kit.cdl`, as `CDL_FILE`). It keeps synthesis off the cells
 that are not for logic mapping (`DONT_USE_CELLS`): the double-edge flops, which Yosys cannot infer, the
 clock-phase and pulse cells (instantiate all of these in your RTL), and every single-output logic cell
-of ours, because each measured no better than the kit cell a synthesis tool uses instead (the Liberty
-marks the same cells `dont_use`; reasons in `dovetick/usage.py`, numbers in `docs/datasheets.md`). It
+of ours: `dvt_inv_1`, `dvt_xnor2_1` and `dvt_xor2pt_1` measured no better than the kit cell a synthesis
+tool uses instead; `dvt_xor2_1` and `dvt_xor3_1` are no slower than the kit cells they would replace
+(`dvt_xor3_1` against two `sg13g2_xor2_1`, in 0.81x their area), but with them free for synthesis the
+flow benchmark's blocks came out with more power (`reports/flowbench_xor_free.md`). The Liberty marks
+the same cells `dont_use`; reasons in `dovetick/usage.py`, numbers in `docs/datasheets.md`. It
 lets ORFS's abc9 path (`SWAP_ARITH_OPERATORS`, `SYNTH_WRAPPED_OPERATORS`) pass our pulse cell
 (`UNSET_ABC9_BOX_CELLS`: its output is a pulse, not a Boolean function). With `DOVETICK_ADDERS = 1`
-it sets `ADDER_MAP_FILE` (`views/orfs/dovetick_adders.v`): full adders become `dvt_fa_1` (less area,
-a slower carry: see `reports/flowbench.md` before turning it on). Every cell has a `cell_footprint`;
+it sets `ADDER_MAP_FILE` (`views/orfs/dovetick_adders.v`): full adders become `dvt_fa_1` (less area
+than the kit cells, carry and sum no slower in the cell bench; see `reports/flowbench.md` for what it
+does to a block before turning it on). Every cell has a `cell_footprint`;
 swaps with kit cells use the kit's `libs.ref` names (xor2, xnor2, inv), which ORFS's own older copy of
 the kit Liberty does not share, so in ORFS our cells swap only among themselves.
 
@@ -77,8 +83,10 @@ kit-only, kit + Dovetick as shipped, and with the adder map on, same seed and pe
   NWell/pSD/prBoundary as the kit's cells have (`dovetick/tech.py`).
 - Cells: flip-flops (all double-edge) `dvt_cbsip_1`, `dvt_cbsip_2`, `dvt_deff_1` (duplicated TG latches),
   `dvt_epdeff_1` (explicit-pulsed), `dvt_spgff_1` (reference only, do not use); clock and pulse cells
-  `dvt_clkph_1`, `dvt_dpg_1`; `dvt_xor2_1` (TG), `dvt_xor2pt_1` (pass transistor), `dvt_xnor2_1`,
-  `dvt_xor3_1`; adders `dvt_ha_1/2`, `dvt_fa_1/2` (mirror); `dvt_inv_1`.
+  `dvt_clkph_1`, `dvt_dpg_1`; `dvt_xor2_1` (inverters and a transmission-gate mux), `dvt_xor2pt_1`
+  (pass transistor), `dvt_xnor2_1`, `dvt_xor3_1` (transmission-gate core and mux); adders `dvt_ha_1/2`
+  (NAND2 and OAI21 XNOR), `dvt_fa_1/2` (mirror carry with two-finger A and B legs under CI, loading
+  only the CO inverter; sum from a static XNOR and a CI transmission-gate stage); `dvt_inv_1`.
 - Design notes: `docs/sticks.md` (the stick format), `docs/cbsip.md` (the CBS_ip port, its VOL check).
 
 ## Committed views and reports
@@ -92,6 +100,7 @@ kit-only, kit + Dovetick as shipped, and with the adder map on, same seed and pe
 | `reports/cells.md`, `reports/cbsip.md`, `reports/block.md`, `reports/damage.md`, `docs/datasheets.md` | cell table (and the XOR against every kit cell of the same width), CBS_ip suite, the block, the damaged copies, datasheet key numbers | `make test` into `build/`, then `make reports` |
 | `views/orfs/dovetick.mk`, `views/orfs/dovetick_adders.v` | the drop-in ORFS configuration and its adder map | hand-written (tests/test_orfs.py holds its dont_use list equal to the Liberty's) |
 | `reports/flowbench.md` | the flow benchmark | `make flowbench` |
+| `reports/flowbench_xor_free.md` | the flow benchmark with dvt_xor2_1 and dvt_xor3_1 free for synthesis (why they stay `dont_use`) | `make flowbench` on that configuration, with a header |
 | `reports/open.md` | every figure not yet met: what, measured value, goal, issue (`.ci/run` prints it) | by hand, from the reports |
 
 `make test` proves the LEF byte-equal to a regeneration, the Liberty text equal to what the writer makes
@@ -121,6 +130,7 @@ Each cell has a folder `cells/<cell>/` with
 | `dovetick/clockcells.py` | the clock-phase and pulse cells: DC levels, windows, pulse widths |
 | `dovetick/drive.py` | drive 2 against drive 1 at a fixed load |
 | `dovetick/bench.py`, `datasheet.py` | shared benches for our cells and the kit's; one-page PDF datasheets |
+| `dovetick/versus.py` | our adder and XOR cells against the kit cells synthesis would use (mappings, kit cells extracted from the kit GDS, verdicts); run by the datasheets, or alone to print the table |
 | `dovetick/lef.py`, `lefcheck.py` | LEF from the compiled GDS; an independent check of a LEF against its GDS |
 | `dovetick/damage.py` | damaged copies of the views and the checks that must catch them |
 | `dovetick/kitxor.py` | XOR of every cell against every kit cell of the same width (no copies) |
