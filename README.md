@@ -5,7 +5,7 @@ Double-edge flip-flops and arithmetic standard cells for the open IHP SG13G2 130
 
 ```
 make          # venv, every cell (GDS, CDL, SPICE, PNG), views (LEF, Liberty) and one-page datasheets
-make test     # the full check (below); about 40 min on 2 cores (fresh clone, taskset -c 0,1)
+make test     # the full check (below); 27 min on 8 cores, about an hour on 2 cores (fresh clone; issue 18)
 ```
 
 Both work on a fresh machine of the `chip` kind (Debian 13 with KLayout, ngspice, Magic, Icarus, Yosys,
